@@ -11,8 +11,8 @@ import pytest
 
 from frivet import FrivetError
 from frivet.ibis import (Component, IbisFile, IbisParseError, IbisWriteError, IVTable,
-                         Model, Pin, Triple, format_number, parse, parse_number, quantise,
-                         read, round6, save, write)
+                         Model, Pin, Ramp, Triple, Waveform, format_number, parse,
+                         parse_number, quantise, read, round6, save, write)
 
 CASES = Path(__file__).parent / "cases" / "ibis"
 
@@ -67,10 +67,33 @@ def sample():
         file_rev   = "0.1",
         source     = "frivet model tests/cases/drv18.spice",
         notes      = "C_comp is the mean of Im(Y)/(2 pi f) of the 3-stated pad.\n"
-                     "[Pullup] and [POWER Clamp] rows are listed as rail minus pad voltage.",
+                     "Rows of [Pullup] and [POWER Clamp] are listed as rail minus pad voltage.",
         date       = "written by the tests",
         components = [component],
         models     = [model])
+
+
+def edge(start, end, count=8, fixture=(50.0, 0.0, None, None)):
+    """V-t table from start towards end, its three columns apart at every row."""
+    time    = np.linspace(0.0, 1.4e-9, count)
+    columns = [offset + scale * (start + (end - start) * (1 - np.exp(-time / tau)))
+               for offset, scale, tau in ((1.23456e-3, 1.0, 0.30e-9),
+                                          (2.5e-3,     0.9, 0.45e-9),
+                                          (-0.75e-3,   1.1, 0.21e-9))]
+    return Waveform(*fixture, time, *columns)
+
+
+def switching_sample():
+    """The sample with [Ramp] and two waveforms of each edge."""
+    ibis  = sample()
+    model = ibis.models[0]
+    model.ramp    = Ramp(dv_rise=Triple(1.05123, 0.94, 1.17),
+                         dt_rise=Triple(98e-12, 120e-12, 81.5e-12),
+                         dv_fall=Triple(1.06, 0.95, 1.18),
+                         dt_fall=Triple(90e-12, 110e-12, 77e-12))
+    model.rising  = [edge(0.0, 0.9), edge(0.9, 1.8, fixture=(50.0, 1.8, 1.62, 1.98))]
+    model.falling = [edge(0.9, 0.0), edge(1.8, 0.9, fixture=(50.0, 1.8, 1.62, 1.98))]
+    return ibis
 
 
 def random_value(rng):
@@ -84,10 +107,15 @@ def random_model(rng, name):
     while len(voltage) < 2:
         voltage = np.unique(np.append(voltage, round6(rng.uniform(-4, 8))))
 
-    def table():
+    def table(sign=0):
         columns = [np.array([random_value(rng) for _ in voltage]) for _ in range(3)]
         for column in columns[1:]:
             column[rng.random(len(voltage)) < 0.2] = math.nan
+
+        # Drive signs inside the rails
+        if sign:
+            for column in columns:
+                column[voltage > 0] = sign * np.abs(column[voltage > 0])
         return IVTable(voltage.copy(), *columns)
 
     def triple():
@@ -95,8 +123,36 @@ def random_model(rng, name):
                       None if rng.random() < 0.3 else random_value(rng),
                       None if rng.random() < 0.3 else random_value(rng))
 
-    return Model(name, "I/O", "Inverting", "Active-Low", triple(), triple(), triple(),
-                 table(), table(), table(), table())
+    def waveform(rising):
+        time = np.unique([round6(value) for value in rng.uniform(0, 1e-8, rng.integers(2, 200))])
+        while len(time) < 2:
+            time = np.unique(np.append(time, round6(rng.uniform(0, 1e-8))))
+        columns = [np.array([random_value(rng) for _ in time]) for _ in range(3)]
+        for column in columns:
+            if (column[-1] > column[0]) != rising:
+                column[[0, -1]] = column[[-1, 0]]
+        for column in columns[1:]:
+            column[1:-1][rng.random(len(time) - 2) < 0.2] = math.nan
+        return Waveform(abs(random_value(rng)), random_value(rng),
+                        None if rng.random() < 0.5 else random_value(rng),
+                        None if rng.random() < 0.5 else random_value(rng),
+                        time, *columns)
+
+    def ratio_triples():
+        pairs = [(round6(10.0 ** rng.uniform(-3, 3)), round6(10.0 ** rng.uniform(-12, -8)))
+                 for _ in range(3)]
+        for index in (1, 2):
+            if rng.random() < 0.3:
+                pairs[index] = (None, None)
+        return Triple(*(dv for dv, _ in pairs)), Triple(*(dt for _, dt in pairs))
+
+    model = Model(name, "I/O", "Inverting", "Active-Low", triple(), triple(), triple(),
+                  table(1), table(-1), table(), table())
+    if rng.random() < 0.8:
+        model.ramp = Ramp(*ratio_triples(), *ratio_triples(), round6(10.0 ** rng.uniform(0, 3)))
+    model.rising  = [waveform(True) for _ in range(rng.integers(0, 3))]
+    model.falling = [waveform(False) for _ in range(rng.integers(0, 3))]
+    return model
 
 
 def assert_same(first, second):
@@ -116,6 +172,15 @@ def assert_same(first, second):
             if table is not None:
                 for column in ("voltage", "typ", "min", "max"):
                     assert np.array_equal(table.column(column), copy.column(column),
+                                          equal_nan=True), (model.name, name, column)
+        assert model.ramp == other.ramp, model.name
+        for name in ("rising", "falling"):
+            assert len(getattr(model, name)) == len(getattr(other, name)), (model.name, name)
+            for waveform, copy in zip(getattr(model, name), getattr(other, name)):
+                for field in ("r_fixture", "v_fixture", "v_fixture_min", "v_fixture_max"):
+                    assert getattr(waveform, field) == getattr(copy, field), (model.name, field)
+                for column in ("time", "typ", "min", "max"):
+                    assert np.array_equal(waveform.column(column), copy.column(column),
                                           equal_nan=True), (model.name, name, column)
 
 
@@ -391,6 +456,277 @@ def test_unknown_pin_model_fails():
 
 
 # ------------------------------------------------------------------------------
+# [Ramp] and V-t tables
+# ------------------------------------------------------------------------------
+
+def test_switching_model_is_rewritten_byte_for_byte():
+    text = write(switching_sample())
+    assert text.count("\n[Ramp]\n") == 1
+    assert text.count("\n[Rising Waveform]\n") == text.count("\n[Falling Waveform]\n") == 2
+    assert write(parse(text)) == text
+
+
+def test_switching_model_reads_back_unchanged():
+    ibis = switching_sample()
+    for waveform in ibis.models[0].rising + ibis.models[0].falling:
+        rows = np.array([waveform.typ, waveform.min, waveform.max]).T
+        assert all(len(set(row)) == 3 for row in rows)
+    quantise(ibis)
+    assert ibis.models[0].rising[0].typ[1] == 439.159e-3
+    assert_same(parse(write(ibis)), ibis)
+
+
+def test_ramp_and_waveform_layout():
+    text = write(switching_sample())
+    assert "\n".join([
+        "|",
+        "[Ramp]",
+        "|                                 typ                  min                  max",
+        "dV/dt_r              1.05123/98.0000p    940.000m/120.000p     1.17000/81.5000p",
+        "dV/dt_f              1.06000/90.0000p    950.000m/110.000p     1.18000/77.0000p",
+        "R_load = 50.0000",
+        "|",
+        "[Rising Waveform]",
+        "R_fixture = 50.0000",
+        "V_fixture = 0",
+        "|       time      V(typ)      V(min)      V(max)",
+        "           0    1.23456m    2.50000m   -750.000u",
+        "    200.000p    439.159m    293.144m    607.287m", ""]) in text
+    assert "\n".join(["[Falling Waveform]", "R_fixture = 50.0000", "V_fixture = 1.80000",
+                      "V_fixture_min = 1.62000", "V_fixture_max = 1.98000", ""]) in text
+    assert text.index("[POWER Clamp]") < text.index("[Ramp]") < text.index("[Rising Waveform]") \
+           < text.index("[Falling Waveform]")
+
+
+@pytest.mark.parametrize("column", ["min", "max"])
+def test_ramp_na_reads_back(column):
+    ibis = switching_sample()
+    setattr(ibis.models[0].ramp.dv_fall, column, None)
+    setattr(ibis.models[0].ramp.dt_fall, column, math.nan)
+    text = write(ibis)
+    row = next(line for line in text.splitlines() if line.startswith("dV/dt_f"))
+    assert row.split()[1 + ("typ", "min", "max").index(column)] == "NA"
+    assert_same(parse(text), quantise(ibis))
+    assert write(parse(text)) == text
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_waveform_order_is_kept(order):
+    ibis = switching_sample()
+    model = ibis.models[0]
+    model.rising  = [model.rising[index] for index in order]
+    model.falling = [model.falling[index] for index in order]
+    parsed = parse(write(ibis)).models[0]
+    assert [waveform.v_fixture for waveform in parsed.rising] == \
+           [waveform.v_fixture for waveform in model.rising]
+    assert [waveform.v_fixture for waveform in parsed.falling] == \
+           [waveform.v_fixture for waveform in model.falling]
+    assert_same(parse(write(ibis)), quantise(ibis))
+
+
+def test_model_without_switching_data_reads_back_empty():
+    model = parse(write(sample())).models[0]
+    assert (model.ramp, model.rising, model.falling) == (None, [], [])
+
+
+@pytest.mark.parametrize("edge_name, keyword, step", [("rising",  "Rising Waveform",  1e-6),
+                                                      ("falling", "Falling Waveform", -1e-6)])
+@pytest.mark.parametrize("column", ["typ", "min", "max"])
+def test_waveform_end_just_past_its_start(edge_name, keyword, step, column):
+    ibis = switching_sample()
+    values = getattr(ibis.models[0], edge_name)[1].column(column)
+    values[0], values[-1] = 0.9, 0.9
+    with pytest.raises(IbisWriteError,
+                       match=rf"\[Model\] drv18 \[{keyword}\]: the {column} column ends"):
+        write(ibis)
+
+    values[-1] = 0.9 + step
+    assert_same(parse(write(ibis)), quantise(ibis))
+
+
+@pytest.mark.parametrize("keyword, attribute, action", [("Pulldown", "pulldown", "sources"),
+                                                         ("Pullup",   "pullup",   "sinks")])
+@pytest.mark.parametrize("column, voltage, inside", [
+    ("min", 1e-3,  True),  ("min", 1.619, True),  ("min", 0.0,   False), ("min", -1e-3, False),
+    ("min", 1.62,  False), ("min", 1.621, False), ("typ", 1.799, True),  ("typ", 1.8,   False),
+    ("max", 1.979, True),  ("max", 1.98,  False), ("max", 1.981, False)])
+def test_drive_current_of_the_wrong_sign_inside_the_rails(keyword, attribute, action,
+                                                           column, voltage, inside):
+    ibis  = sample()
+    sign  = 1 if attribute == "pulldown" else -1
+    table = IVTable(np.array([-1.0, voltage, 4.0]), sign * np.array([1e-3, 2e-3, 3e-3]),
+                    sign * np.array([1.1e-3, 2.1e-3, 3.1e-3]),
+                    sign * np.array([1.2e-3, 2.2e-3, 3.2e-3]))
+    table.column(column)[1] = -sign * 1e-15
+    setattr(ibis.models[0], attribute, table)
+    if not inside:
+        assert_same(parse(write(ibis)), quantise(ibis))
+        return
+    with pytest.raises(IbisWriteError,
+                       match=rf"\[Model\] drv18 \[{keyword}\]: the {column} column {action}"):
+        write(ibis)
+
+
+def test_drive_check_uses_the_typ_rail_for_an_na_rail():
+    ibis  = sample()
+    model = ibis.models[0]
+    model.voltage_range = Triple(1.8, 1.62, None)
+    model.pulldown.min[3] = math.nan
+    model.pulldown.max[4] = -1e-15
+    assert_same(parse(write(ibis)), quantise(ibis))
+
+    model.pulldown.voltage[4] = 1.799
+    with pytest.raises(IbisWriteError, match=r"\[Pulldown\]: the max column sources"):
+        write(ibis)
+
+
+def test_waveform_times_that_meet_after_rounding_fail():
+    ibis = switching_sample()
+    waveform = ibis.models[0].rising[0]
+    waveform.time[3] = waveform.time[4] - 1e-18
+    with pytest.raises(IbisWriteError, match=r"\[Rising Waveform\]: time 800.000p does not rise"):
+        write(ibis)
+
+
+@pytest.mark.parametrize("field, index, value, message", [
+    ("time",      3,    0.0,      "time 0 does not rise above 400.000p"),
+    ("time",      2,    math.nan, "NA in the time column"),
+    ("typ",       2,    math.nan, "NA in the typ column"),
+    ("max",       2,    math.inf, "in the max column cannot be written"),
+    ("r_fixture", None, 0.0,      "R_fixture: 0 is not positive"),
+    ("r_fixture", None, -50.0,    "R_fixture: -50.0000 is not positive"),
+    ("r_fixture", None, None,     "R_fixture is missing"),
+    ("v_fixture", None, None,     "V_fixture is missing"),
+])
+def test_garbled_waveform_is_refused(field, index, value, message):
+    ibis = switching_sample()
+    waveform = ibis.models[0].falling[1]
+    if index is None:
+        setattr(waveform, field, value)
+    else:
+        waveform.column(field)[index] = value
+    with pytest.raises(IbisWriteError, match=r"\[Model\] drv18 \[Falling Waveform\].*" +
+                                             re.escape(message)):
+        write(ibis)
+
+
+def test_waveform_columns_of_unequal_length_fail():
+    ibis = switching_sample()
+    ibis.models[0].rising[1].min = ibis.models[0].rising[1].min[:-1]
+    with pytest.raises(IbisWriteError, match="unequal length 8, 8, 7, 8"):
+        write(ibis)
+
+
+def test_waveform_row_limits():
+    ibis = switching_sample()
+    model = ibis.models[0]
+    model.rising[0]  = edge(0.0, 0.9, count=1000)
+    model.falling[0] = edge(0.9, 0.0, count=2)
+    text = write(ibis)
+    assert_same(parse(text), quantise(ibis))
+
+    # A 1001st row added by hand
+    row  = "    1.40141n    892.772m    776.414m    987.991m"
+    last = next(line for line in text.splitlines() if line.startswith("    1.40000n"))
+    longer = edit(text, last + "\n", last + "\n" + row + "\n")
+    error = failure(longer)
+    assert error.line_number == line_of(longer, "^" + re.escape(row) + "$")
+    assert "more than 1000 rows" in error.message
+
+    for count in (1001, 1):
+        model.rising[0] = edge(0.0, 0.9, count=count)
+        with pytest.raises(IbisWriteError, match=rf"\[Rising Waveform\]: {count} rows"):
+            write(ibis)
+
+
+@pytest.mark.parametrize("field, column, value, message", [
+    ("dv_rise", "typ", 0.0,     r"dV/dt_r dV in the typ column: 0 is not positive"),
+    ("dt_fall", "min", -1e-12,  r"dV/dt_f dt in the min column: -1.00000p is not positive"),
+    ("dv_rise", "max", None,    r"dV/dt_r: the max column holds NA in one of dV and dt"),
+    ("dt_fall", "min", math.nan, r"dV/dt_f: the min column holds NA in one of dV and dt"),
+    ("dv_fall", "typ", None,    r"dV/dt_f: NA in the typ column"),
+    ("dt_rise", "max", math.inf, r"dV/dt_r dt in the max column: inf cannot be written"),
+])
+def test_garbled_ramp_is_refused(field, column, value, message):
+    ibis = switching_sample()
+    setattr(getattr(ibis.models[0].ramp, field), column, value)
+    with pytest.raises(IbisWriteError, match=r"\[Model\] drv18 \[Ramp\] " + re.escape(message)):
+        write(ibis)
+
+
+@pytest.mark.parametrize("value", [0.0, -50.0, None])
+def test_ramp_load_that_is_not_positive_is_refused(value):
+    ibis = switching_sample()
+    ibis.models[0].ramp.r_load = value
+    with pytest.raises(IbisWriteError, match=r"\[Ramp\] R_load"):
+        write(ibis)
+
+
+# ------------------------------------------------------------------------------
+# Header text wrapping
+# ------------------------------------------------------------------------------
+
+BRACKETED = ("The I-V tables [Pulldown] [Pullup] [GND Clamp] [POWER Clamp] come first and "
+             "[Ramp] [Rising Waveform] [Falling Waveform] follow them in each [Model], while "
+             "[Component] holds [Package] and [Pin]. Short words a [b] [c] d [e] [f] [g] h "
+             "[i] and a long one [Temperature_Range_of_the_buffer] end in [End].")
+
+
+@pytest.mark.parametrize("keyword", ["source", "notes", "disclaimer", "copyright"])
+def test_wrapped_text_never_starts_a_line_with_a_bracket(keyword):
+    carried = 0
+    for shift in range(1, 61):
+        ibis = sample()
+        setattr(ibis, keyword, "y" * shift + " " + " ".join([BRACKETED] * 4) +
+                "\nSecond paragraph " + BRACKETED)
+        text = write(ibis)
+        for line in text.splitlines():
+            assert not re.match(r"\s+\[", line), (shift, line)
+            assert len(line) <= 80
+            carried += bool(re.match(r"\s+[^\s\[]\S* \[", line))
+        assert getattr(parse(text), keyword) == getattr(ibis, keyword)
+        assert write(parse(text)) == text
+    assert carried > 60
+
+
+def test_first_paragraph_may_begin_with_a_bracket():
+    ibis = sample()
+    ibis.notes = "[Pulldown] and [Pullup] hold the drive tables."
+    text = write(ibis)
+    assert "\n[Notes]             [Pulldown] and [Pullup] hold" in text
+    assert parse(text).notes == ibis.notes
+
+
+def test_later_paragraph_beginning_with_a_bracket_is_refused():
+    ibis = sample()
+    ibis.notes = "First paragraph.\n[Pullup] begins the second."
+    with pytest.raises(IbisWriteError, match=r"\[Notes\]: the paragraph beginning '\[Pullup\]'"):
+        write(ibis)
+
+
+@pytest.mark.parametrize("length, passes", [(18, True), (19, False)])
+def test_carried_pair_just_past_the_line(length, passes):
+    ibis = sample()
+    ibis.notes = "a " + "w" * 40 + " [" + "b" * length
+    if passes:
+        text = write(ibis)
+        assert "\n" + " " * 20 + "w" * 40 + " [" + "b" * 18 + "\n" in text
+        assert parse(text).notes == ibis.notes
+    else:
+        with pytest.raises(IbisWriteError, match=r"\[Notes\]: 'w+ \[b+' cannot be wrapped"):
+            write(ibis)
+
+
+def test_first_row_of_bracketed_words_only_is_refused():
+    ibis = sample()
+    ibis.source = " ".join(["[ab]"] * 13)
+    with pytest.raises(IbisWriteError, match=r"\[Source\]: .* cannot be wrapped"):
+        write(ibis)
+    ibis.source = " ".join(["[ab]"] * 12)
+    assert parse(write(ibis)).source == ibis.source
+
+
+# ------------------------------------------------------------------------------
 # Parser errors
 # ------------------------------------------------------------------------------
 
@@ -491,10 +827,10 @@ def test_missing_end_fails_at_the_last_line():
 
 def test_unknown_keyword_fails():
     text = write(sample())
-    broken = edit(text, "\n[Pullup]\n", "\n[Ramp]\n")
+    broken = edit(text, "\n[Pullup]\n", "\n[Driver Schedule]\n")
     error = failure(broken)
-    assert error.line_number == line_of(broken, r"^\[Ramp\]")
-    assert "[Ramp]" in error.message
+    assert error.line_number == line_of(broken, r"^\[Driver Schedule\]")
+    assert "[Driver Schedule]" in error.message
 
 
 def test_unknown_subparameter_fails():
@@ -542,6 +878,138 @@ def test_read_names_the_file(tmp_path):
     path.write_text(edit(write(sample()), "-12.7500m", "-12.7x00m"))
     with pytest.raises(IbisParseError, match="broken.ibs, line"):
         read(path)
+
+
+def switching_text():
+    return write(switching_sample())
+
+
+@pytest.mark.parametrize("old, new, where, message", [
+    ("    400.000p    663.997m", "    200.000p    663.997m", r"^    200.000p    663.997m",
+     "time does not rise"),
+    ("    400.000p    663.997m", "   -100.000p    663.997m", r"^   -100.000p",
+     "time does not rise"),
+    ("    200.000p    439.159m", "    200.000p          NA", r"^    200.000p          NA",
+     "NA in the typ column"),
+    ("    200.000p    439.159m", "          NA    439.159m", r"^          NA    439.159m",
+     "NA in the time column"),
+    ("    200.000p    439.159m    293.144m    607.287m", "    200.000p    439.159m    293.144m",
+     r"^    200.000p    439.159m    293.144m$", "found 3 columns"),
+    ("    200.000p    439.159m    293.144m    607.287m",
+     "    200.000p    439.159m    293.144m    607.287m  1", r"  1$", "found 5 columns"),
+    ("    200.000p    439.159m", "    200.0x0p    439.159m", r"200.0x0p", "not a number"),
+    ("R_fixture = 50.0000\n", "", r"^\[Rising Waveform\]", "has no R_fixture"),
+    ("V_fixture = 0\n", "", r"^\[Rising Waveform\]", "has no V_fixture"),
+    ("R_fixture = 50.0000\n", "R_fixture = 0\n", r"^R_fixture = 0", "not positive"),
+    ("R_fixture = 50.0000\n", "R_fixture = NA\n", r"^R_fixture = NA", "not a number"),
+    ("R_fixture = 50.0000\n", "R_fixture 50.0000\n", r"^R_fixture 50", "takes = and one value"),
+    ("V_fixture = 0\n", "V_fixture = 0\nv_FIXTURE = 0\n", r"^v_FIXTURE", "a second V_fixture"),
+    ("V_fixture = 0\n", "V_fixture = 0\nVref = 0\n", r"^Vref", "unknown subparameter Vref"),
+    ("    1.40000n    892.771m    776.413m    987.990m\n",
+     "    1.40000n    892.771m    776.413m    987.990m\nR_fixture = 50\n", r"^R_fixture = 50$",
+     "after the table rows"),
+    ("dV/dt_r              1.05123/98.0000p", "dV/dt_r                            NA",
+     r"^dV/dt_r\s+NA", "NA in the typ column"),
+    ("dV/dt_r              1.05123/98.0000p    940.000m/120.000p",
+     "dV/dt_r              1.05123/98.0000p", r"^dV/dt_r", "takes 3 entries, found 2"),
+    ("dV/dt_f              1.06000/90.0000p", "dV/dt_r              1.06000/90.0000p",
+     r"^dV/dt_r              1.06000", "a second dV/dt_r"),
+    ("dV/dt_f              1.06000/90.0000p", "dV/dt_x              1.06000/90.0000p",
+     r"^dV/dt_x", "unknown subparameter dV/dt_x"),
+    ("R_load = 50.0000", "R_load = 0", r"^R_load", "not positive"),
+    ("R_load = 50.0000", "R_load = 50 60", r"^R_load", "takes one value"),
+    ("R_load = 50.0000", "R_load = 50.0000\nR_load = 50.0000", r"^R_load", "a second R_load"),
+])
+def test_garbled_switching_data_fails_with_its_line(old, new, where, message):
+    broken = edit(switching_text(), old, new)
+    error = failure(broken)
+    matches = [number for number, line in enumerate(broken.splitlines(), 1)
+               if re.search(where, line)]
+    assert error.line_number == matches[-1 if "a second" in message else 0]
+    assert message in error.message
+
+
+@pytest.mark.parametrize("name", ["C_fixture", "L_fixture", "R_dut", "L_dut", "C_dut",
+                                  "c_FIXTURE"])
+def test_unsupported_fixture_elements_are_refused(name):
+    broken = edit(switching_text(), "V_fixture = 0\n", f"V_fixture = 0\n{name} = 1p\n")
+    error = failure(broken)
+    assert error.line_number == line_of(broken, f"^{name} = 1p")
+    assert "not supported" in error.message
+
+
+@pytest.mark.parametrize("ratio", ["1.0/", "/1n", "1.0/0", "a/b", "1.0", "1/2/3n", "NA/98.0000p",
+                                   "-1.0/98.0000p", "1.0/-98.0000p", "0/98.0000p"])
+def test_garbled_ratio_fails(ratio):
+    broken = edit(switching_text(), "940.000m/120.000p", ratio)
+    error = failure(broken)
+    assert error.line_number == line_of(broken, "^dV/dt_r")
+    assert "min column" in error.message
+
+
+@pytest.mark.parametrize("label", ["dV/dt_r", "dV/dt_f"])
+def test_ramp_without_a_row_fails_at_the_keyword(label):
+    text = switching_text()
+    row = next(line for line in text.splitlines() if line.startswith(label))
+    broken = edit(text, row + "\n", "")
+    error = failure(broken)
+    assert error.line_number == line_of(broken, r"^\[Ramp\]")
+    assert f"has no {label}" in error.message
+
+
+def test_second_ramp_in_a_model_fails():
+    text = switching_text()
+    ramp = text[text.index("[Ramp]"):text.index("|\n[Rising Waveform]")]
+    broken = edit(text, "|\n[Rising Waveform]", ramp + "|\n[Rising Waveform]")
+    error = failure(broken)
+    assert error.line_number == [number for number, line in enumerate(broken.splitlines(), 1)
+                                 if line == "[Ramp]"][1]
+    assert "a second [Ramp]" in error.message
+
+
+@pytest.mark.parametrize("keyword", ["[Ramp]", "[Rising Waveform]", "[Falling Waveform]"])
+def test_switching_keyword_outside_a_model_fails(keyword):
+    broken = edit(switching_text(), "[Component]", f"{keyword}\n[Component]")
+    error = failure(broken)
+    assert error.line_number == line_of(broken, "^" + re.escape(keyword))
+    assert "outside a [Model]" in error.message
+
+
+def test_waveform_with_one_row_fails_at_the_keyword():
+    text = switching_text()
+    start = text.index("    200.000p    439.159m")
+    end   = text.index("|\n[Rising Waveform]", start)
+    broken = text[:start] + text[end:]
+    error = failure(broken)
+    assert error.line_number == line_of(broken, r"^\[Rising Waveform\]")
+    assert "at least 2 rows, found 1" in error.message
+
+
+@pytest.mark.parametrize("line", ["R_load = 50.0000", "R_load 50ohms", "r_load=50Ohm",
+                                  "R_LOAD =  50", ""])
+def test_ramp_load_spellings(line):
+    text = edit(switching_text(), "R_load = 50.0000\n", line + "\n" if line else "")
+    assert parse(text).models[0].ramp.r_load == 50.0
+    text = edit(text, "dV/dt_r ", "dv/DT_R ")
+    text = edit(text, "940.000m/120.000p", "940mV/120ps")
+    assert_same(parse(text), quantise(switching_sample()))
+
+
+def test_ramp_load_other_than_50_ohm_reads_back():
+    ibis = switching_sample()
+    ibis.models[0].ramp.r_load = 25.0
+    text = write(ibis)
+    assert "R_load = 25.0000" in text
+    assert parse(text).models[0].ramp.r_load == 25.0
+
+
+def test_fixture_lines_in_any_order_and_case():
+    text = edit(switching_text(),
+                "R_fixture = 50.0000\nV_fixture = 1.80000\nV_fixture_min = 1.62000\n"
+                "V_fixture_max = 1.98000\n",
+                "v_fixture_MAX=1.98V\nV_FIXTURE = 1.8v\n  r_fixture=50ohm   | trailing\n"
+                "V_fixture_min =1620mV\n")
+    assert_same(parse(text), quantise(switching_sample()))
 
 
 # ------------------------------------------------------------------------------

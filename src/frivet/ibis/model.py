@@ -28,6 +28,42 @@ class IVTable:
 
 
 @dataclass
+class Waveform:
+    """A [Rising Waveform] or [Falling Waveform] and its fixture.
+
+    Voltages are at the pad, times from the input edge. NaN in min or max
+    stands for NA. V_fixture_min and V_fixture_max are None when absent, and
+    the typ value then holds for that column.
+    """
+    r_fixture:     float
+    v_fixture:     float
+    v_fixture_min: float | None
+    v_fixture_max: float | None
+    time:          np.ndarray
+    typ:           np.ndarray
+    min:           np.ndarray
+    max:           np.ndarray
+
+    def column(self, name):
+        return getattr(self, name)
+
+    def fixture_voltage(self, column):
+        value = {"typ": self.v_fixture, "min": self.v_fixture_min,
+                 "max": self.v_fixture_max}[column]
+        return self.v_fixture if value is None else value
+
+
+@dataclass
+class Ramp:
+    """[Ramp]: 20 % to 80 % of the swing (dV, positive) over its time (dt), per column."""
+    dv_rise: Triple
+    dt_rise: Triple
+    dv_fall: Triple
+    dt_fall: Triple
+    r_load:  float = 50.0
+
+
+@dataclass
 class Pin:
     name:   str
     signal: str
@@ -56,6 +92,9 @@ class Model:
     pullup:            IVTable | None = None
     gnd_clamp:         IVTable | None = None
     power_clamp:       IVTable | None = None
+    ramp:              Ramp | None = None
+    rising:            list[Waveform] = field(default_factory=list)
+    falling:           list[Waveform] = field(default_factory=list)
 
 
 @dataclass

@@ -114,10 +114,26 @@ def quantise(ibis):
                 _quantise_triple(triple)
         for table in (model.pulldown, model.pullup, model.gnd_clamp, model.power_clamp):
             if table is not None:
-                for column in ("voltage", "typ", "min", "max"):
-                    values = [round6(value) for value in np.ravel(table.column(column))]
-                    setattr(table, column, np.array(values, dtype=float))
+                _quantise_columns(table, ("voltage", "typ", "min", "max"))
+
+        if model.ramp is not None:
+            for triple in (model.ramp.dv_rise, model.ramp.dt_rise,
+                           model.ramp.dv_fall, model.ramp.dt_fall):
+                _quantise_triple(triple)
+            model.ramp.r_load = round6(model.ramp.r_load)
+
+        for waveform in model.rising + model.falling:
+            _quantise_columns(waveform, ("time", "typ", "min", "max"))
+            for name in ("r_fixture", "v_fixture", "v_fixture_min", "v_fixture_max"):
+                if getattr(waveform, name) is not None:
+                    setattr(waveform, name, round6(getattr(waveform, name)))
     return ibis
+
+
+def _quantise_columns(table, columns):
+    for column in columns:
+        values = [round6(value) for value in np.ravel(table.column(column))]
+        setattr(table, column, np.array(values, dtype=float))
 
 
 def _quantise_triple(triple):

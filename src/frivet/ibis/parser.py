@@ -10,22 +10,28 @@ from pathlib import Path
 import numpy as np
 
 from frivet import FrivetError
-from frivet.ibis.model import Component, IbisFile, IVTable, Model, Pin, Triple
+from frivet.ibis.model import Component, IbisFile, IVTable, Model, Pin, Ramp, Triple, Waveform
 from frivet.ibis.numbers import parse_number
-from frivet.ibis.writer import (COLUMNS, ENABLES, MAX_IV_ROWS, MODEL_TYPES, PACKAGE_ROWS,
-                                POLARITIES, RESERVED_MODELS, TABLES, one_of)
+from frivet.ibis.writer import (COLUMNS, ENABLES, FIXTURES, MAX_IV_ROWS, MAX_VT_ROWS,
+                                MODEL_TYPES, PACKAGE_ROWS, POLARITIES, RAMP_ROWS,
+                                RESERVED_MODELS, TABLES, WAVEFORMS, one_of)
 
 COMMENT_CHARS = "!\"#$%&'()*,:;<>?@\\^`{|}~"
 
 HEADER_LINES = ("ibis ver", "file name", "file rev", "date")
 HEADER_TEXTS = ("source", "notes", "disclaimer", "copyright")
 IN_COMPONENT = ("manufacturer", "package", "pin")
-IN_MODEL     = ("temperature range", "voltage range") + tuple(
-               keyword.lower() for keyword, _ in TABLES)
+IN_MODEL     = ("temperature range", "voltage range", "ramp") + tuple(
+               keyword.lower() for keyword, _ in TABLES + WAVEFORMS)
 TABLE_FIELDS = {keyword.lower(): attribute for keyword, attribute in TABLES}
+VT_FIELDS    = {keyword.lower(): attribute for keyword, attribute in WAVEFORMS}
+UNSUPPORTED  = ("C_fixture", "L_fixture", "R_dut", "L_dut", "C_dut")
 
 KEYWORD      = re.compile(r"\[([^\]]*)\](.*)")
 COMMENT_CHAR = re.compile(r"\[\s*comment[ _]+char\s*\]\s*(\S)_char(.*)", re.IGNORECASE)
+RATIO        = re.compile(r"([^/]+)/([^/]+)")
+R_LOAD       = re.compile(r"R_load(?:\s*=\s*|\s+)(\S+)", re.IGNORECASE)
+SUBPARAMETER = re.compile(r"([A-Za-z]\w*)\s*=\s*(\S+)")
 
 
 class IbisParseError(FrivetError):
@@ -70,7 +76,8 @@ _KEYWORD_TITLES = {"ibis ver": "IBIS Ver", "file name": "File Name", "file rev":
                    "package": "Package", "pin": "Pin", "model": "Model",
                    "temperature range": "Temperature Range",
                    "voltage range": "Voltage Range", "comment char": "Comment Char",
-                   "end": "End", **{keyword.lower(): keyword for keyword, _ in TABLES}}
+                   "ramp": "Ramp", "end": "End",
+                   **{keyword.lower(): keyword for keyword, _ in TABLES + WAVEFORMS}}
 
 
 # ------------------------------------------------------------------------------
@@ -312,9 +319,12 @@ class _Reader:
         if self.scope != "model":
             block.line.fail(f"{block.title} outside a [Model]")
         entry = self.models[-1]
+        where = f"[Model] {entry['name']} {block.title}"
+        if block.keyword in VT_FIELDS:
+            entry.setdefault(block.keyword, []).append(_waveform(block, where))
+            return
         if block.keyword in entry:
             block.line.fail(f"a second {block.title} in [Model] {entry['name']}")
-        where = f"[Model] {entry['name']} {block.title}"
 
         if block.keyword in ("temperature range", "voltage range"):
             self._no_rows(block)
@@ -322,6 +332,8 @@ class _Reader:
             if len(tokens) != 3:
                 block.line.fail(f"{block.title} takes 3 values, found {len(tokens)}")
             entry[block.keyword] = _triple(tokens, where, block.line)
+        elif block.keyword == "ramp":
+            entry[block.keyword] = _ramp(block, where)
         else:
             entry[block.keyword] = _iv_table(block, where)
 
@@ -360,7 +372,9 @@ class _Reader:
                 c_comp            = entry["C_comp"],
                 temperature_range = entry.get("temperature range"),
                 voltage_range     = entry["voltage range"],
-                **{attribute: entry.get(keyword) for keyword, attribute in TABLE_FIELDS.items()}))
+                ramp              = entry.get("ramp"),
+                **{attribute: entry.get(keyword) for keyword, attribute in TABLE_FIELDS.items()},
+                **{attribute: entry.get(keyword, []) for keyword, attribute in VT_FIELDS.items()}))
 
         names = [model.name for model in models] + list(RESERVED_MODELS)
         for pin, line in self.pin_lines:
@@ -451,3 +465,119 @@ def _iv_table(block, where):
         block.line.fail(f"{where} needs at least 2 rows, found {len(rows)}")
     columns = np.array(rows, dtype=float).T
     return IVTable(voltage=columns[0], typ=columns[1], min=columns[2], max=columns[3])
+
+
+def _ramp(block, where):
+    if block.argument:
+        block.line.fail(f"text after {block.title}")
+
+    entries, load = {}, None
+    for line in _data(block):
+        body = line.body.strip()
+        if body.lower().startswith("r_load"):
+            match = R_LOAD.fullmatch(body)
+            if not match:
+                line.fail(f"R_load of {where} takes one value")
+            if load is not None:
+                line.fail(f"a second R_load in {where}")
+            load = _number(match.group(1), "R_load", where, line)
+            if not load > 0:
+                line.fail(f"R_load of {where} is not positive")
+            continue
+
+        tokens = body.split()
+        label  = one_of(tokens[0], [label for label, _, _ in RAMP_ROWS])
+        if label is None:
+            line.fail(f"unknown subparameter {tokens[0]} in {where}")
+        if label in entries:
+            line.fail(f"a second {label} in {where}")
+        if len(tokens) != 4:
+            line.fail(f"{label} takes 3 entries, found {len(tokens) - 1}")
+        entries[label] = [_ratio(token, column, f"{where} {label}", line)
+                          for token, column in zip(tokens[1:], COLUMNS)]
+
+    fields = {}
+    for label, dv_name, dt_name in RAMP_ROWS:
+        if label not in entries:
+            block.line.fail(f"{where} has no {label}")
+        fields[dv_name] = Triple(*(dv for dv, _ in entries[label]))
+        fields[dt_name] = Triple(*(dt for _, dt in entries[label]))
+    if load is not None:
+        fields["r_load"] = load
+    return Ramp(**fields)
+
+
+def _ratio(token, column, where, line):
+    """dV and dt of one [Ramp] entry, None for both where it is NA."""
+    if token == "NA" and column in ("min", "max"):
+        return None, None
+    if token == "NA":
+        line.fail(f"NA in the {column} column of {where}")
+
+    match = RATIO.fullmatch(token)
+    if not match or "NA" in match.groups():
+        line.fail(f"{token!r} in the {column} column of {where} is not a ratio dV/dt")
+    dv, dt = (_number(part, column, where, line) for part in match.groups())
+    if not (dv > 0 and dt > 0):
+        line.fail(f"{token!r} in the {column} column of {where} needs positive dV and dt")
+    return dv, dt
+
+
+def _waveform(block, where):
+    if block.argument:
+        block.line.fail(f"text after {block.title}")
+
+    fixture, rows = {}, []
+    for line in _data(block):
+        tokens = line.body.split()
+        if tokens[0][0].isalpha() and tokens[0] != "NA":
+            if rows:
+                line.fail(f"{tokens[0]} after the table rows of {where}")
+            label, value = _fixture(line, where)
+            if label in fixture:
+                line.fail(f"a second {label} in {where}")
+            fixture[label] = value
+            continue
+
+        if len(tokens) != 4:
+            line.fail(f"{where} rows hold time and 3 voltages, found {len(tokens)} columns")
+        if len(rows) == MAX_VT_ROWS:
+            line.fail(f"{where} holds more than {MAX_VT_ROWS} rows")
+        row = [_number(tokens[0], "time", where, line)]
+        row += [_number(token, column, where, line) for token, column in zip(tokens[1:], COLUMNS)]
+        if rows and row[0] <= rows[-1][0]:
+            line.fail(f"{where} time does not rise from the row above")
+        rows.append(row)
+
+    for label in ("R_fixture", "V_fixture"):
+        if label not in fixture:
+            block.line.fail(f"{where} has no {label}")
+    if len(rows) < 2:
+        block.line.fail(f"{where} needs at least 2 rows, found {len(rows)}")
+    columns = np.array(rows, dtype=float).T
+    return Waveform(r_fixture     = fixture["R_fixture"],
+                    v_fixture     = fixture["V_fixture"],
+                    v_fixture_min = fixture.get("V_fixture_min"),
+                    v_fixture_max = fixture.get("V_fixture_max"),
+                    time=columns[0], typ=columns[1], min=columns[2], max=columns[3])
+
+
+def _fixture(line, where):
+    """Name and value of a waveform subparameter such as R_fixture = 50."""
+    name = re.match(r"[A-Za-z]\w*", line.body.strip()).group()
+    if one_of(name, UNSUPPORTED):
+        line.fail(f"{name} in {where} is not supported")
+    label = one_of(name, [label for label, _ in FIXTURES])
+    if label is None:
+        line.fail(f"unknown subparameter {name} in {where}")
+
+    match = SUBPARAMETER.fullmatch(line.body.strip())
+    if not match:
+        line.fail(f"{label} in {where} takes = and one value")
+    try:
+        value = parse_number(match.group(2))
+    except ValueError:
+        line.fail(f"{label} {match.group(2)!r} in {where} is not a number")
+    if label == "R_fixture" and not value > 0:
+        line.fail(f"R_fixture of {where} is not positive")
+    return label, value

@@ -19,6 +19,8 @@ LINE_WIDTH   = 80
 LABEL_WIDTH  = 20
 CELL_WIDTH   = 12
 MAX_IV_ROWS  = 100
+MAX_VT_ROWS  = 1000
+RATIO_GAP    = 4
 COMMENT      = "|"
 
 COLUMNS      = ("typ", "min", "max")
@@ -27,6 +29,14 @@ TABLES       = (("Pulldown",    "pulldown"),
                 ("Pullup",      "pullup"),
                 ("GND Clamp",   "gnd_clamp"),
                 ("POWER Clamp", "power_clamp"))
+WAVEFORMS    = (("Rising Waveform",  "rising"),
+                ("Falling Waveform", "falling"))
+RAMP_ROWS    = (("dV/dt_r", "dv_rise", "dt_rise"),
+                ("dV/dt_f", "dv_fall", "dt_fall"))
+FIXTURES     = (("R_fixture",     "r_fixture"),
+                ("V_fixture",     "v_fixture"),
+                ("V_fixture_min", "v_fixture_min"),
+                ("V_fixture_max", "v_fixture_max"))
 
 MODEL_TYPES = ("Input", "Output", "I/O", "3-state", "Open_drain", "I/O_open_drain",
                "Open_sink", "I/O_open_sink", "Open_source", "I/O_open_source",
@@ -209,6 +219,14 @@ def _model(lines, model):
         table = getattr(model, attribute)
         if table is not None:
             _iv_table(lines, keyword, table, f"{where} [{keyword}]")
+    _check_drive(model, where)
+
+    # Switching
+    if model.ramp is not None:
+        _ramp(lines, model.ramp, f"{where} [Ramp]")
+    for keyword, attribute in WAVEFORMS:
+        for waveform in getattr(model, attribute):
+            _waveform(lines, keyword, waveform, f"{where} [{keyword}]")
 
 
 def _iv_table(lines, keyword, table, where):
@@ -238,6 +256,113 @@ def _iv_table(lines, keyword, table, where):
     lines.add(f"[{keyword}]", where)
     lines.add(COMMENT + "".join(f"{title:>{width}}" for title in
                                 ("voltage", "I(typ)", "I(min)", "I(max)"))[1:], where)
+    for row in rows:
+        lines.add("".join(f"{cell:>{width}}" for cell in row), where)
+
+
+def _check_drive(model, where):
+    """Refuse a pulldown that sources or a pullup that sinks inside the rails.
+
+    Pullup rows are listed as rail minus pad voltage, so the same test on the
+    row voltage covers both tables. Values are judged as written.
+    """
+    for keyword, attribute, sign, action in (("Pulldown", "pulldown", -1, "sources"),
+                                             ("Pullup",   "pullup",   1,  "sinks")):
+        table = getattr(model, attribute)
+        if table is None:
+            continue
+        for column in COLUMNS:
+            rail = getattr(model.voltage_range, column)
+            rail = round6(model.voltage_range.typ if _missing(rail) else rail)
+            for voltage, current in zip(np.ravel(table.voltage), np.ravel(table.column(column))):
+                voltage, current = round6(voltage), round6(current)
+                if 0 < voltage < rail and sign * current > 0:
+                    raise IbisWriteError(
+                        f"{where} [{keyword}]: the {column} column {action} "
+                        f"{format_number(current)} A at {format_number(voltage)} V, inside "
+                        f"the rails (0 to {format_number(rail)} V)")
+
+
+def _ramp(lines, ramp, where):
+    rows = []
+    for label, dv_name, dt_name in RAMP_ROWS:
+        dv, dt = getattr(ramp, dv_name), getattr(ramp, dt_name)
+        rows.append((label, [_ratio(getattr(dv, column), getattr(dt, column),
+                                    f"{where} {label}", column) for column in COLUMNS]))
+    load = _positive(ramp.r_load, f"{where} R_load")
+
+    width = max(len(cell) for _, cells in rows for cell in cells)
+    gap   = " " * RATIO_GAP
+    lines.add(COMMENT, where)
+    lines.add("[Ramp]", where)
+    lines.add(f"{COMMENT:<{LABEL_WIDTH}}" + gap.join(f"{name:>{width}}" for name in COLUMNS),
+              where)
+    for label, cells in rows:
+        lines.add(f"{label:<{LABEL_WIDTH}}" + gap.join(f"{cell:>{width}}" for cell in cells),
+                  f"{where} {label}")
+    lines.add(f"R_load = {load}", where)
+
+
+def _ratio(dv, dt, where, column):
+    """dV/dt entry of [Ramp], written as an unreduced fraction."""
+    missing = [_missing(value) for value in (dv, dt)]
+    if any(missing) and column == "typ":
+        raise IbisWriteError(f"{where}: NA in the typ column")
+    if all(missing):
+        return "NA"
+    if any(missing):
+        raise IbisWriteError(f"{where}: the {column} column holds NA in one of dV and dt "
+                             f"only, NA stands for both")
+    return "/".join(_positive(value, f"{where} {name} in the {column} column")
+                    for value, name in ((dv, "dV"), (dt, "dt")))
+
+
+def _waveform(lines, keyword, waveform, where):
+    if _missing(waveform.v_fixture):
+        raise IbisWriteError(f"{where}: V_fixture is missing")
+    written = [("R_fixture", _positive(waveform.r_fixture, f"{where} R_fixture"))]
+    for label, attribute in FIXTURES[1:]:
+        value = getattr(waveform, attribute)
+        if value is not None:
+            written.append((label, _cell(value, where, label)))
+
+    columns = [np.ravel(waveform.column(name)) for name in ("time",) + COLUMNS]
+    count = len(columns[0])
+    if any(len(column) != count for column in columns):
+        raise IbisWriteError(f"{where}: columns of unequal length "
+                             f"{', '.join(str(len(column)) for column in columns)}")
+    if not 2 <= count <= MAX_VT_ROWS:
+        raise IbisWriteError(f"{where}: {count} rows, a table needs 2 to {MAX_VT_ROWS}")
+
+    rows = []
+    for index in range(count):
+        rows.append([_cell(columns[0][index], where, "time")] +
+                    [_cell(column[index], where, name)
+                     for column, name in zip(columns[1:], COLUMNS)])
+
+    times = [round6(time) for time in columns[0]]
+    for index in range(1, count):
+        if times[index] <= times[index - 1]:
+            raise IbisWriteError(f"{where}: time {rows[index][0]} does not rise "
+                                 f"above {rows[index - 1][0]} as written")
+
+    # Edge direction as written
+    rising = keyword == "Rising Waveform"
+    for column, name in zip(columns[1:], COLUMNS):
+        values = [round6(value) for value in column if not _missing(value)]
+        if len(values) < 2 or (values[-1] > values[0] if rising else values[-1] < values[0]):
+            continue
+        raise IbisWriteError(f"{where}: the {name} column ends at "
+                             f"{format_number(values[-1])} V, not {'above' if rising else 'below'} "
+                             f"its start at {format_number(values[0])} V")
+
+    width = max(CELL_WIDTH, max(len(cell) for row in rows for cell in row) + 2)
+    lines.add(COMMENT, where)
+    lines.add(f"[{keyword}]", where)
+    for label, value in written:
+        lines.add(f"{label} = {value}", where)
+    lines.add(COMMENT + "".join(f"{title:>{width}}" for title in
+                                ("time", "V(typ)", "V(min)", "V(max)"))[1:], where)
     for row in rows:
         lines.add("".join(f"{cell:>{width}}" for cell in row), where)
 
@@ -275,6 +400,9 @@ def _text(lines, keyword, text):
     prefix = label
     for index, words in enumerate(paragraphs):
         if index:
+            if words[0].startswith("["):
+                raise IbisWriteError(f"{label}: the paragraph beginning {words[0]!r} would "
+                                     f"start a line with [, which reads as a keyword")
             lines.add("", label)
         for row in _wrap(words, width, label):
             lines.add(f"{prefix:<{LABEL_WIDTH}}{row}", label)
@@ -282,18 +410,29 @@ def _text(lines, keyword, text):
 
 
 def _wrap(words, width, where):
-    rows, row = [], ""
+    """Rows of at most width characters, none after the first beginning with [.
+
+    A reader that strips indentation takes a line beginning with [ for a
+    keyword. The word ahead of a bracketed word is carried down with it.
+    """
+    rows = [[]]
     for word in words:
         if len(word) > width:
             raise IbisWriteError(f"{where}: {word!r} is longer than the {width} "
                                  f"characters that a line holds")
-        if row and len(row) + 1 + len(word) > width:
-            rows.append(row)
-            row = word
-        else:
-            row = f"{row} {word}" if row else word
-    rows.append(row)
-    return rows
+        row = rows[-1]
+        if not row or len(" ".join(row + [word])) <= width:
+            row.append(word)
+            continue
+
+        carried = [word]
+        while carried[0].startswith("[") and row:
+            carried.insert(0, row.pop())
+        if carried[0].startswith("[") or len(" ".join(carried)) > width:
+            raise IbisWriteError(f"{where}: {' '.join(carried)!r} cannot be wrapped in "
+                                 f"{width} characters without a line that begins with [")
+        rows.append(carried)
+    return [" ".join(row) for row in rows]
 
 
 def _check_text(value, where):
@@ -334,8 +473,12 @@ def _word(value, where):
     return value
 
 
+def _missing(value):
+    return value is None or (isinstance(value, float | np.floating) and math.isnan(value))
+
+
 def _cell(value, where, column):
-    if value is None or (isinstance(value, float | np.floating) and math.isnan(value)):
+    if _missing(value):
         if column in ("min", "max"):
             return "NA"
         raise IbisWriteError(f"{where}: NA in the {column} column")
@@ -344,6 +487,18 @@ def _cell(value, where, column):
     except (TypeError, ValueError) as error:
         raise IbisWriteError(f"{where}: {value!r} in the {column} column cannot be "
                              f"written") from error
+
+
+def _positive(value, where):
+    if _missing(value):
+        raise IbisWriteError(f"{where} is missing")
+    try:
+        text = format_number(value)
+    except (TypeError, ValueError) as error:
+        raise IbisWriteError(f"{where}: {value!r} cannot be written") from error
+    if not value > 0:
+        raise IbisWriteError(f"{where}: {text} is not positive")
+    return text
 
 
 def _triple(triple, where):
