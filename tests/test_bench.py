@@ -7,11 +7,13 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from frivet import FrivetError, bench, corners, extract, pinmap
-from conftest import CASES
+from frivet import FrivetError, bench, corners, extract, ibis, loads, pinmap
+from conftest import CASES, require_ngspice
 
 START, STOP = -2.34, 4.32
 POINTS      = 1333
+FIXTURES, _ = loads.load()
+SAMPLE      = CASES / "models" / "drv18.ibs"
 
 
 def write_table(path, names, rows):
@@ -36,11 +38,36 @@ def fake_run(folder, points=None):
     write_table(folder / "ramp.txt", ["time", "v(pad_hiz)", "i(vm_hiz)"],
                 np.column_stack([time, np.interp(time, [1e-9, 11e-9], [0, 1.8]),
                                  0 * time]))
+    write_vt(folder)
     return folder
 
 
+def vt_columns(time, settle=0.0, skew=0.0):
+    """Input and pad of each V-t copy: a 50 ps input ramp and an exponential pad."""
+    columns = []
+    zero = bench.EDGE_ZERO + skew
+    for edge, _ in bench.vt_copies(FIXTURES):
+        rising = edge == "rising"
+        ramp = np.clip((time - zero) / bench.EDGE_RAMP + 0.5, 0, 1)
+        columns.append(1.8 * ramp if rising else 1.8 * (1 - ramp))
+        share = 1 - np.exp(-np.clip(time - zero, 0, None) / 100e-12)
+        pad = 0.2 + 1.2 * share if rising else 1.4 - 1.2 * share
+        columns.append(pad + settle * (time - time[0]) / (time[-1] - time[0]))
+    return columns
+
+
+def write_vt(folder, time=None, settle=0.0, skew=0.0, count=None):
+    if time is None:
+        stop = bench.EDGE_ZERO + bench.EDGE_WINDOW
+        time = np.concatenate((np.arange(0, 121e-12, 5e-12),
+                               np.linspace(bench.EDGE_ZERO, stop, 2401)))
+    columns = vt_columns(time, settle, skew)[:count]
+    names = ["time"] + [f"v{k}" for k in range(len(columns))]
+    write_table(folder / "vt.txt", names, np.column_stack([time, *columns]))
+
+
 def read(folder):
-    return bench.read_corner(folder, corners.load()[0], 1.8, START, STOP)
+    return bench.read_corner(folder, corners.load()[0], 1.8, START, STOP, FIXTURES)
 
 
 def test_complete_run_is_read(tmp_path):
@@ -88,7 +115,7 @@ def test_nan_fails(tmp_path):
 def test_deck_places_three_copies():
     buffer = pinmap.load(CASES / "drv18.pinmap.json")
     table = corners.load()
-    deck = bench.corner_deck(buffer, CASES / "drv18.spice", table[1], table)
+    deck = bench.corner_deck(buffer, CASES / "drv18.spice", table[1], table, FIXTURES)
     assert ".lib " in deck and "sky130.lib.spice ss" in deck
     assert "Vrail    rail  0  1.62" in deck
     assert deck.count(f" {buffer.subckt}\n") == 3
@@ -103,7 +130,7 @@ def test_unknown_model_fails_naming_folder(ngspice, tmp_path):
     table = corners.load()
     folder = tmp_path / "run_tt"
     with pytest.raises(FrivetError, match=str(folder)):
-        bench.run_corner(buffer, netlist, table[0], table, folder)
+        bench.run_corner(buffer, netlist, table[0], table, FIXTURES, folder)
 
 
 def test_unknown_process_fails_naming_folder(ngspice, tmp_path):
@@ -112,7 +139,7 @@ def test_unknown_process_fails_naming_folder(ngspice, tmp_path):
     nokit = replace(table[0], process="nokit")
     folder = tmp_path / "run_nokit"
     with pytest.raises(FrivetError, match=str(folder)):
-        bench.run_corner(buffer, CASES / "drv18.spice", nokit, table, folder)
+        bench.run_corner(buffer, CASES / "drv18.spice", nokit, table, FIXTURES, folder)
 
 
 def test_deck_stopped_early_fails(ngspice, tmp_path):
@@ -121,12 +148,20 @@ def test_deck_stopped_early_fails(ngspice, tmp_path):
         bench.run_ngspice(tmp_path, deck, [], done_mark="never printed")
 
 
-@pytest.mark.ngspice
-def test_c_comp_fit_and_charge_agree_at_tt(ngspice, tmp_path):
+@pytest.fixture(scope="module")
+def tt_run(tmp_path_factory):
+    require_ngspice()
     buffer = pinmap.load(CASES / "drv18.pinmap.json")
     table = corners.load()
-    raw, _ = bench.run_corner(buffer, CASES / "drv18.spice", table[0], table, tmp_path / "tt")
-    fit = extract.c_comp(raw)
+    folder = tmp_path_factory.mktemp("drv18_tt")
+    raw, _ = bench.run_corner(buffer, CASES / "drv18.spice", table[0], table, FIXTURES,
+                              folder)
+    return raw
+
+
+@pytest.mark.ngspice
+def test_c_comp_fit_and_charge_agree_at_tt(tt_run):
+    fit = extract.c_comp(tt_run)
     assert abs(fit.charge_error) < 0.05
     assert 10e-15 < fit.value < 200e-15
 
@@ -145,3 +180,92 @@ def test_admittance_bias_just_inside_passes(tmp_path):
     write_table(tmp_path / "bias2.txt", ["a", "v(pad_hiz)"], [[0.9, 0.9 + 1.1e-6]])
     with pytest.raises(FrivetError, match="admittance run 2"):
         read(tmp_path)
+
+
+# ---- V-t runs ------------------------------------------------------------------
+
+def test_vt_runs_are_read_from_the_input_crossing(tmp_path):
+    raw = read(fake_run(tmp_path))
+    assert sorted(raw.vt_pad) == sorted(bench.vt_copies(FIXTURES))
+    assert raw.vt_time[0] == pytest.approx(-bench.EDGE_ZERO, abs=1e-18)
+    assert raw.vt_time[-1] == pytest.approx(bench.EDGE_WINDOW, abs=1e-18)
+    rising = raw.vt_pad[("rising", "fixture_gnd_50")]
+    assert rising[0] == pytest.approx(0.2) and rising[-1] == pytest.approx(1.4, abs=1e-6)
+
+
+@pytest.mark.parametrize("settle, passes", [(0.49e-3 * 12.125, True), (0.51e-3 * 12.125, False)])
+def test_vt_settle_limit(tmp_path, settle, passes):
+    # A steady drift of settle volts over 12.125 ns moves settle / 12.125 in the last ns
+    fake_run(tmp_path)
+    write_vt(tmp_path, settle=settle)
+    if passes:
+        read(tmp_path)
+    else:
+        with pytest.raises(FrivetError, match=f"{tmp_path}.*not settled"):
+            read(tmp_path)
+
+
+def test_vt_missing_vector_fails(tmp_path):
+    fake_run(tmp_path)
+    write_vt(tmp_path, count=7)
+    with pytest.raises(FrivetError, match="vt.txt: 8 columns in the header, expected 9"):
+        read(tmp_path)
+
+
+def test_vt_truncated_run_fails(tmp_path):
+    fake_run(tmp_path)
+    write_vt(tmp_path, time=np.linspace(0, 8e-9, 2000))
+    with pytest.raises(FrivetError, match=f"{tmp_path}/vt.txt: the transient runs"):
+        read(tmp_path)
+
+
+def test_vt_nan_fails(tmp_path):
+    fake_run(tmp_path)
+    lines = (tmp_path / "vt.txt").read_text().splitlines()
+    lines[900] = lines[900].rsplit(" ", 1)[0] + " nan"
+    (tmp_path / "vt.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(FrivetError, match="vt.txt: NaN"):
+        read(tmp_path)
+
+
+@pytest.mark.parametrize("skew, passes", [(0.9e-15, True), (1.1e-15, False)])
+def test_vt_input_crossing_must_lie_at_time_zero(tmp_path, skew, passes):
+    fake_run(tmp_path)
+    write_vt(tmp_path, skew=skew)
+    if passes:
+        read(tmp_path)
+    else:
+        with pytest.raises(FrivetError, match="crosses 50 % at"):
+            read(tmp_path)
+
+
+def test_vt_deck_switches_only_the_data_input():
+    buffer = pinmap.load(CASES / "drv18.pinmap.json")
+    table = corners.load()
+    deck = bench.vt_deck(buffer, CASES / "drv18.spice", table[0], FIXTURES)
+    assert deck.count(f" {buffer.subckt}\n") == 4
+    assert deck.count("PWL(0 0 1e-10 0 1.5e-10 1.8)") == 2
+    assert deck.count("PWL(0 1.8 1e-10 1.8 1.5e-10 0)") == 2
+    assert deck.count("Vin_rising_fixture_gnd_50_oe in_rising_fixture_gnd_50_oe 0 1.8") == 1
+
+
+def test_vt_deck_refuses_vectors_that_change_the_enable():
+    buffer = pinmap.load(CASES / "drv18.pinmap.json")
+    buffer.vectors["drive_high"] = {"A": 1, "OE": 0}
+    with pytest.raises(FrivetError, match=r"inputs \['A', 'OE'\] change"):
+        bench.switching_lines(buffer, "drive_low", "drive_high", 1.8, "x", "pad")
+
+
+@pytest.mark.ngspice
+def test_sample_vt_table_matches_a_second_simulation(tt_run):
+    # The committed table between its rows against a fresh run of the same deck
+    model = ibis.read(SAMPLE).models[0]
+    for edge in ("rising", "falling"):
+        for fixture, table in zip(FIXTURES, getattr(model, edge)):
+            time = tt_run.vt_time
+            pad = tt_run.vt_pad[(edge, fixture.name)]
+            middles = 0.5 * (table.time[1:] + table.time[:-1])
+            between = np.interp(middles, table.time, table.typ)
+            assert np.max(np.abs(between - np.interp(middles, time, pad))) < 0.5e-3
+            swing = abs(pad[-1] - pad[0])
+            assert swing > 0.4 and (pad[-1] > pad[0]) == (edge == "rising")

@@ -14,7 +14,8 @@ from string import Template
 import numpy as np
 
 from frivet import DECKS, FrivetError
-from frivet.raw import RawCorner
+from frivet.raw import EDGES, RawCorner
+from frivet.timing import check_settled
 
 SWEEP_STEP    = 0.005
 AC_BIAS_COUNT = 5
@@ -24,6 +25,16 @@ AC_PER_DECADE = 10
 OPTIONS       = ".option reltol=1e-5 abstol=1e-14 gmin=1e-15"
 BIAS_MATCH    = 1e-6
 DONE_MARK     = "frivet corner deck done"
+
+# Input edge of every switching run: a linear ramp of the data input, time
+# zero at its 50 % crossing
+EDGE_START    = 100e-12
+EDGE_RAMP     = 50e-12
+EDGE_ZERO     = EDGE_START + EDGE_RAMP / 2
+EDGE_WINDOW   = 12e-9
+VT_STEP       = 1e-12
+EDGE_MATCH    = 1e-15
+EDGE_STATES   = {"rising": ("drive_low", "drive_high"), "falling": ("drive_high", "drive_low")}
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|doanalyses:"
                         r"|no such vector|unknown subckt|could not find|timestep too small",
@@ -133,18 +144,42 @@ def read_wrdata(path, columns):
 
 # ---- Corner deck ---------------------------------------------------------------
 
-def buffer_lines(pinmap, state, rail, name, pad):
-    """One copy of the buffer in a state, its inputs held by DC sources."""
+def buffer_lines(pinmap, state, rail, name, pad, drive=None):
+    """One copy of the buffer in a state, its inputs held by DC sources.
+
+    drive maps an input to the source text that replaces its DC level.
+    """
     levels = pinmap.levels(state)
+    drive = drive or {}
     nets = {"VCC": "rail", "GND": "0", pinmap.pads[0]: pad}
     lines = []
     for pin in pinmap.inputs:
         nets[pin] = f"in_{name}_{pin.lower()}"
-        lines.append(f"Vin_{name}_{pin.lower()} {nets[pin]} 0 "
-                     f"{rail if levels[pin] else 0.0:g}")
+        source = drive.get(pin, f"{rail if levels[pin] else 0.0:g}")
+        lines.append(f"Vin_{name}_{pin.lower()} {nets[pin]} 0 {source}")
     ports = " ".join(nets[pin] for pin in port_pins(pinmap))
     lines.append(f"X{name} {ports} {pinmap.subckt}")
     return lines
+
+
+def switching_lines(pinmap, before, after, rail, name, pad):
+    """One copy of the buffer whose data input ramps from state before to after.
+
+    Every other input must hold one level in both states.
+    """
+    first, last = pinmap.levels(before), pinmap.levels(after)
+    changed = sorted(pin for pin in first if first[pin] != last[pin])
+    if changed != [pinmap.data]:
+        raise FrivetError(f"{pinmap.cell}: from {before} to {after} the inputs {changed} "
+                          f"change, only the data input {pinmap.data} may")
+    start, end = (rail if first[pinmap.data] else 0.0), (rail if last[pinmap.data] else 0.0)
+    ramp = (f"PWL(0 {start:g} {EDGE_START:g} {start:g} "
+            f"{EDGE_START + EDGE_RAMP:g} {end:g})")
+    return buffer_lines(pinmap, before, rail, name, pad, drive={pinmap.data: ramp})
+
+
+def input_net(pinmap, name):
+    return f"in_{name}_{pinmap.data.lower()}"
 
 
 def instance_lines(pinmap, state, rail):
@@ -165,7 +200,7 @@ def ac_biases(rail):
     return [round(rail * k / (AC_BIAS_COUNT - 1), 6) for k in range(AC_BIAS_COUNT)]
 
 
-def corner_deck(pinmap, netlist, corner, corners):
+def corner_deck(pinmap, netlist, corner, corners, fixtures):
     rail = corner.rail(pinmap.supply_class)
     start, stop = sweep_range(corners, pinmap.supply_class)
 
@@ -179,20 +214,90 @@ def corner_deck(pinmap, netlist, corner, corners):
         f"wrdata ac{k}.txt i(vm_hiz)"
         for k, bias in enumerate(ac_biases(rail)))
 
+    vectors = " ".join(f"v({input_net(pinmap, name)}) v({pad})"
+                       for name, pad in vt_copies(fixtures).values())
     template = Template((DECKS / "corner.spice").read_text())
     return template.substitute(
         CELL=pinmap.cell, CORNER=corner.name, PDK_ROOT=pdk_root(), PROCESS=corner.process,
         NETLIST=Path(netlist).resolve(), TEMP=f"{corner.temp:g}", RAIL=f"{rail:g}",
         OPTIONS=OPTIONS, DUTS=duts, SWEEP_START=f"{start:g}", SWEEP_STOP=f"{stop:g}",
-        SWEEP_STEP=f"{SWEEP_STEP:g}", AC_RUNS=ac_runs)
+        SWEEP_STEP=f"{SWEEP_STEP:g}", AC_RUNS=ac_runs, VT_STEP=f"{VT_STEP:g}",
+        VT_STOP=f"{EDGE_ZERO + EDGE_WINDOW:g}", VT_VECTORS=vectors)
+
+
+def vt_copies(fixtures):
+    """Instance name and pad net of each V-t copy, by edge and fixture."""
+    return {(edge, fixture.name): (f"{edge}_{fixture.name}", f"pad_{edge}_{fixture.name}")
+            for edge in EDGES for fixture in fixtures}
+
+
+def vt_deck(pinmap, netlist, corner, fixtures):
+    """The circuit of the four V-t runs, sourced by the corner deck."""
+    rail = corner.rail(pinmap.supply_class)
+    copies = []
+    for (edge, fixture_name), (name, pad) in vt_copies(fixtures).items():
+        fixture = next(item for item in fixtures if item.name == fixture_name)
+        before, after = EDGE_STATES[edge]
+        copies.append("\n".join([f"* {edge} edge into {fixture.name}",
+                                 *switching_lines(pinmap, before, after, rail, name, pad),
+                                 *fixture.spice(name, pad, rail)]))
+
+    template = Template((DECKS / "vt.spice").read_text())
+    return template.substitute(
+        CELL=pinmap.cell, CORNER=corner.name, PDK_ROOT=pdk_root(), PROCESS=corner.process,
+        NETLIST=Path(netlist).resolve(), TEMP=f"{corner.temp:g}", RAIL=f"{rail:g}",
+        OPTIONS=OPTIONS, COPIES="\n\n".join(copies))
 
 
 def corner_outputs():
-    return (["iv.txt", "ramp.txt"] + [f"ac{k}.txt" for k in range(AC_BIAS_COUNT)]
+    return (["iv.txt", "ramp.txt", "vt.txt"] + [f"ac{k}.txt" for k in range(AC_BIAS_COUNT)]
             + [f"bias{k}.txt" for k in range(AC_BIAS_COUNT)])
 
 
-def read_corner(folder, corner, rail, start, stop):
+def edge_zero(time, voltage, where):
+    """Time of the 50 % crossing of a ramped input, interpolated."""
+    start, end = voltage[0], voltage[-1]
+    if abs(end - start) <= 0:
+        raise FrivetError(f"{where}: the data input does not switch")
+    share = (voltage - start) / (end - start)
+    after = np.flatnonzero(share >= 0.5)
+    if after.size == 0 or after[0] == 0:
+        raise FrivetError(f"{where}: the data input never crosses its 50 % level")
+    k = after[0]
+    return float(time[k - 1] + (0.5 - share[k - 1]) / (share[k] - share[k - 1])
+                 * (time[k] - time[k - 1]))
+
+
+def read_vt(folder, fixtures):
+    """Pad waveforms of the V-t runs, time zero at the input's 50 % crossing.
+
+    Each copy's input crossing is read back and must lie where the stimulus
+    puts it, and every pad waveform must have settled in its last nanosecond.
+    """
+    folder = Path(folder)
+    copies = vt_copies(fixtures)
+    data = read_wrdata(folder / "vt.txt", 1 + 2 * len(copies))
+    time = data[:, 0]
+    stop = EDGE_ZERO + EDGE_WINDOW
+    if np.any(np.diff(time) <= 0):
+        raise FrivetError(f"{folder}/vt.txt: time does not rise")
+    if abs(time[-1] - stop) > EDGE_MATCH or time[0] != 0:
+        raise FrivetError(f"{folder}/vt.txt: the transient runs from {time[0]:.6g} to "
+                          f"{time[-1]:.6g} s, planned 0 to {stop:.6g} s")
+
+    pads = {}
+    for k, (key, (name, _)) in enumerate(copies.items()):
+        where = f"{folder}/vt.txt {name}"
+        zero = edge_zero(time, data[:, 1 + 2 * k], where)
+        if abs(zero - EDGE_ZERO) > EDGE_MATCH:
+            raise FrivetError(f"{where}: the data input crosses 50 % at {zero:.6g} s, "
+                              f"planned {EDGE_ZERO:.6g} s")
+        pads[key] = data[:, 2 + 2 * k]
+        check_settled(time, pads[key], where)
+    return time - EDGE_ZERO, pads
+
+
+def read_corner(folder, corner, rail, start, stop, fixtures):
     folder = Path(folder)
     iv = read_wrdata(folder / "iv.txt", 4)
 
@@ -221,24 +326,28 @@ def read_corner(folder, corner, rail, start, stop):
         currents.append(ac[:, 1] + 1j * ac[:, 2])
 
     ramp = read_wrdata(folder / "ramp.txt", 3)
+    vt_time, vt_pad = read_vt(folder, fixtures)
 
     return RawCorner(corner=corner, rail=rail, pad_voltage=grid,
                      i_low=iv[:, 1], i_high=iv[:, 2], i_hiz=iv[:, 3],
                      ac_bias=np.array(planned), ac_frequency=frequency,
                      ac_current=np.array(currents), ramp_time=ramp[:, 0],
                      ramp_voltage=ramp[:, 1], ramp_current=ramp[:, 2],
-                     folder=str(folder))
+                     vt_time=vt_time, vt_pad=vt_pad, folder=str(folder))
 
 
-def run_corner(pinmap, netlist, corner, corners, folder):
+def run_corner(pinmap, netlist, corner, corners, fixtures, folder):
     started = time.monotonic()
-    deck = corner_deck(pinmap, netlist, corner, corners)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "vt.spice").write_text(vt_deck(pinmap, netlist, corner, fixtures))
+    deck = corner_deck(pinmap, netlist, corner, corners, fixtures)
     run_ngspice(folder, deck, corner_outputs(), done_mark=DONE_MARK,
                 deck_name="corner.spice")
 
     rail = corner.rail(pinmap.supply_class)
     start, stop = sweep_range(corners, pinmap.supply_class)
-    raw = read_corner(folder, corner, rail, start, stop)
+    raw = read_corner(folder, corner, rail, start, stop, fixtures)
     return raw, time.monotonic() - started
 
 
@@ -248,14 +357,19 @@ def workers():
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def run_corners(pinmap, netlist, corners, run_folder):
-    """Every corner deck in its own folder, one ngspice process each."""
+def run_corners(pinmap, netlist, corners, fixtures, run_folder):
+    """Every corner deck in its own folder, one ngspice process each.
+
+    The coldest corner starts first. Its I-V sweep takes two to three times
+    as long as the others' (design review W9), and on two cores it would
+    otherwise wait for a free worker.
+    """
     run_folder = Path(run_folder)
     results = {}
     with ProcessPoolExecutor(max_workers=min(workers(), len(corners))) as pool:
         futures = {corner.name: pool.submit(run_corner, pinmap, netlist, corner, corners,
-                                            run_folder / corner.name)
-                   for corner in corners}
+                                            fixtures, run_folder / corner.name)
+                   for corner in sorted(corners, key=lambda corner: corner.temp)}
         for corner in corners:
             raw, seconds = futures[corner.name].result()
             progress(f"bench   {pinmap.cell} {corner.name:<3} done in {seconds:5.1f} s  "

@@ -36,7 +36,7 @@ def command_model(args):
 
     written = modelling.build(netlist, pinmap, out, corner_table.load(args.corners),
                               command=" ".join(["frivet model", *sys.argv[2:]]),
-                              revision=commit())
+                              revision=commit(), loads_path=args.loads)
     for path in written:
         print(path)
     print(f"model   {netlist.stem} written in {time.monotonic() - started:.1f} s",
@@ -49,12 +49,29 @@ def command_model(args):
 def command_compare(args):
     from frivet import compare
 
+    if args.tran:
+        return command_compare_tran(args)
     levels = compare.compare_dc(args.model_dir, corner_table.load(args.corners),
                                 corner_name=args.corner, netlist=args.netlist,
                                 loads_path=args.loads, out=args.out)
     print(compare.table(levels))
     for name, value in compare.figures(levels).items():
         print(f"{name} = {value:.4f}")
+    return 0
+
+
+def command_compare_tran(args):
+    from frivet import compare, report
+
+    started = time.monotonic()
+    crossings, untimed, fixtures, figures = compare.compare_tran(
+        args.model_dir, corner_table.load(args.corners), corner_name=args.corner,
+        netlist=args.netlist, loads_path=args.loads, out=args.out)
+    print(report.crossing_table(crossings, untimed))
+    print(report.fixture_table(fixtures))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    print(f"compare transient done in {time.monotonic() - started:.1f} s", file=sys.stderr)
     return 0
 
 
@@ -71,11 +88,16 @@ def parser():
     model.add_argument("--pinmap", help="pin map (default: NETLIST with .pinmap.json)")
     model.add_argument("--out", help="output folder (default: build/models/NAME)")
     model.add_argument("--corners", help="corner table (default: corners.toml)")
+    model.add_argument("--loads", help="load list holding the two fixtures "
+                       "(default: tests/cases/loads.toml)")
     model.set_defaults(run=command_model)
 
-    compare = commands.add_parser("compare", help="settled levels of the model against "
-                                  "the transistors, into the unseen loads")
+    compare = commands.add_parser("compare", help="settled levels, or with --tran crossing "
+                                  "times, of the model against the transistors in the "
+                                  "unseen loads")
     compare.add_argument("model_dir", help="folder written by frivet model")
+    compare.add_argument("--tran", action="store_true", help="both input edges into every "
+                         "load, and the model into its own fixtures")
     compare.add_argument("--corner", help="corner name, when not run by signoff")
     compare.add_argument("--netlist", help="transistor netlist, when not run by signoff")
     compare.add_argument("--loads", help="load list (default: tests/cases/loads.toml)")

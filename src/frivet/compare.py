@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from frivet import FrivetError, ibis, pinmap as pinmaps, playback, report
+from frivet import FrivetError, ibis, pinmap as pinmaps, playback, report, transient
 from frivet import loads as loadlist
 from frivet.bench import OPTIONS, STATE_SUFFIX, buffer_lines, pdk_root, run_ngspice
 from frivet.corners import by_name
@@ -150,15 +150,42 @@ def read_levels(log, loads, folder):
     return levels
 
 
+# ---- Model folder --------------------------------------------------------------
+
+def model_files(model_dir):
+    """The IBIS file and the pin map of a model folder, found by their suffixes."""
+    folder = Path(model_dir)
+    if not folder.is_dir():
+        raise FrivetError(f"no model folder at {folder}")
+    found = {}
+    for suffix in (".ibs", ".pinmap.json"):
+        paths = sorted(folder.glob(f"*{suffix}"))
+        if len(paths) != 1:
+            raise FrivetError(f"{folder}: {len(paths)} files ending in {suffix}, "
+                              "a model folder holds one")
+        found[suffix] = paths[0]
+    return found[".ibs"], found[".pinmap.json"]
+
+
+def read_model(model_dir):
+    """Pin map, parsed file and the [Model] of the pin map's cell."""
+    ibs_path, pinmap_path = model_files(model_dir)
+    pinmap = pinmaps.load(pinmap_path)
+    parsed = ibis.read(ibs_path)
+    try:
+        model = parsed.model(pinmap.cell)
+    except KeyError:
+        raise FrivetError(f"{ibs_path} holds no [Model] {pinmap.cell}, the cell of "
+                          f"{pinmap_path.name}") from None
+    return pinmap, parsed, model, ibs_path
+
+
 # ---- Comparison ----------------------------------------------------------------
 
 def compare_dc(model_dir, corners, corner_name=None, netlist=None, loads_path=None,
                out=None):
-    model_dir = Path(model_dir)
-    cell = model_dir.name
-    pinmap = pinmaps.load(model_dir / f"{cell}.pinmap.json")
-    parsed = ibis.read(model_dir / f"{cell}.ibs")
-    model = parsed.model(cell)
+    pinmap, parsed, model, ibs_path = read_model(model_dir)
+    cell = pinmap.cell
 
     where = setting(corners, pinmap.supply_class, corner_name, netlist, out)
     check_rail(model, where)
@@ -168,7 +195,7 @@ def compare_dc(model_dir, corners, corner_name=None, netlist=None, loads_path=No
     where.out.mkdir(parents=True, exist_ok=True)
     (where.out / "model").mkdir(exist_ok=True)
     (where.out / "model" / "playback.spice").write_text(
-        playback.library(parsed, f"playback of {model_dir / (cell + '.ibs')}"))
+        playback.library(parsed, f"playback of {ibs_path}"))
 
     runs = {"transistor": (transistor_deck(pinmap, loads, where), where.out / "transistor"),
             "model":      (model_deck(model, loads, where), where.out / "model")}
@@ -186,6 +213,19 @@ def compare_dc(model_dir, corners, corner_name=None, netlist=None, loads_path=No
     report.write_dc(f"{cell} at {where.corner.name}", levels, table(levels),
                     figures(levels), where.out)
     return levels
+
+
+def compare_tran(model_dir, corners, corner_name=None, netlist=None, loads_path=None,
+                 out=None):
+    """Crossing times into every load and the fixture replay of one corner."""
+    pinmap, parsed, model, ibs_path = read_model(model_dir)
+    if out is None and corner_name and "SIGNOFF_CORNER" not in os.environ:
+        out = Path("build/compare") / corner_name / "tran"
+    where = setting(corners, pinmap.supply_class, corner_name, netlist, out)
+    check_rail(model, where)
+    _, loads = loadlist.load(loads_path)
+    loads = loadlist.single_ended(loads)
+    return transient.run(pinmap, parsed, model, loads, where, f"playback of {ibs_path}")
 
 
 def figures(levels, classes=("series_r", "shunt_c", "pull_rail")):

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# extract.py    I-V tables, clamp split and C_comp from raw sweeps
+# extract.py    I-V and V-t tables, clamp split, C_comp and [Ramp]
 # ------------------------------------------------------------------------------
 
 from dataclasses import dataclass
@@ -8,8 +8,10 @@ import numpy as np
 
 from frivet import FrivetError
 from frivet.corners import COLUMNS
-from frivet.ibis.model import IVTable
+from frivet.ibis.model import IVTable, Ramp, Triple, Waveform
 from frivet.ibis.numbers import round6
+from frivet.raw import EDGES
+from frivet.timing import last_crossing
 
 GRID_STEP            = 5e-3          # V, raw sweep and row grid
 ROUNDING             = 1e-9          # V, margin at the ends of a raw sweep
@@ -42,8 +44,8 @@ class CComp:
 
 # ---- Raw data ----------------------------------------------------------------
 
-def read_sweep(x, y, at, name):
-    """Linear interpolation of a raw sweep. A read outside the sweep fails."""
+def read_sweep(x, y, at, name, margin=ROUNDING):
+    """Linear interpolation of a raw sweep. A read further outside than margin fails."""
     x  = np.asarray(x, dtype=float)
     y  = np.asarray(y, dtype=float)
     at = np.asarray(at, dtype=float)
@@ -58,7 +60,7 @@ def read_sweep(x, y, at, name):
     if not np.all(np.isfinite(at)):
         raise FrivetError(f"{name}: read at NaN")
 
-    outside = (at < x[0] - ROUNDING) | (at > x[-1] + ROUNDING)
+    outside = (at < x[0] - margin) | (at > x[-1] + margin)
     if outside.any():
         raise FrivetError(f"{name}: read at {at[outside][0]:.6g} outside the raw sweep "
                           f"{x[0]:.6g} to {x[-1]:.6g}")
@@ -118,6 +120,12 @@ def as_table(selection):
 
 # ---- Row selection -----------------------------------------------------------
 
+CONE_MARGIN = 1e-9          # relative, narrowing of the stop in the cones
+CONE_BLOCK  = 1 << 15       # raw points judged in one array
+FIRST_SPAN  = 16            # candidates, first window tried from a row
+ROW_BATCH   = 64            # rows expanded together
+
+
 def iv_scale(x, y):
     """Divisor of the I-V measure, local conductance plus the floor."""
     return np.abs(np.gradient(y, x)) + CONDUCTANCE_FLOOR
@@ -145,14 +153,174 @@ def row_grid(lo, hi, step, required, name):
     return candidates, chosen
 
 
+class Chords:
+    """Chords between candidate rows that hold every column under the stop.
+
+    Each raw point that a chord from row i judges bounds the chord's slope to
+    an interval. The running intersection of these intervals, taken over the
+    raw points in rising order, is the cone of row i, and the chord to row j
+    holds when its slope lies inside the cone at the last raw point it judges.
+    Once the cone is empty no farther row is reached from row i.
+    """
+
+    def __init__(self, points, candidates, values, stop, tolerance):
+        self.candidates = candidates
+        self.values     = values
+
+        # Raw points of every column end to end
+        # A window of raw points runs on past its column's end, into the next
+        # column or the zero tail. Those points are read but never used.
+        sizes  = [x.size for x, _, _ in points]
+        offset = np.concatenate(([0], np.cumsum(sizes)[:-1]))
+        tail   = np.zeros(max(sizes) + 1)
+        self.x = np.concatenate([x for x, _, _ in points] + [tail])
+        self.y = np.concatenate([y for _, y, _ in points] + [tail])
+
+        # The cones use a stop narrowed by CONE_MARGIN. Their rounding differs
+        # from that of the direct measure, and a chord they pass must also
+        # pass the direct measure.
+        self.band  = np.concatenate([divisor for _, _, divisor in points] + [tail])
+        self.band *= stop * (1 - CONE_MARGIN)
+
+        # First and last raw point judged from each candidate
+        left, right = candidates - tolerance, candidates + tolerance
+        self.first  = np.array([start + np.searchsorted(x, left, "left")
+                                for start, (x, _, _) in zip(offset, points)])
+        self.last   = np.array([start - 1 + np.searchsorted(x, right, "right")
+                                for start, (x, _, _) in zip(offset, points)])
+
+    def judge(self, starts, targets, begin, carried):
+        """Which chords from each start to each target hold, by column.
+
+        Raw points from begin on are judged here, and the cones carried in
+        hold those before. The verdicts come by column, start and target,
+        with the cones at the last target of each start.
+        """
+        count   = len(self.values)
+        judged  = (self.last[:, targets] - begin[:, :, None]).reshape(-1, targets.shape[1])
+        width   = judged[:, -1] + 1
+        column  = np.repeat(np.arange(count), starts.size)[:, None]
+        apex    = np.tile(starts, count)[:, None]
+        ends    = np.tile(targets, (count, 1))
+        begin   = begin.ravel()
+        low     = carried[0].ravel().copy()
+        high    = carried[1].ravel().copy()
+        verdict = np.empty(judged.shape, dtype=bool)
+
+        # Rows are judged in blocks of a few hundred kilobytes. Arrays of
+        # megabytes ran about three times slower.
+        rows = max(1, CONE_BLOCK // max(int(width.max()), targets.shape[1], 1))
+        for first in range(0, width.size, rows):
+            part  = slice(first, first + rows)
+            left  = self.candidates[apex[part]]
+            level = self.values[column[part], apex[part]]
+            slope = ((self.values[column[part], ends[part]] - level)
+                     / (self.candidates[ends[part]] - left))
+            below = np.full(slope.shape, -np.inf)
+            above = np.full(slope.shape, np.inf)
+
+            points = int(width[part].max())
+            if points > 0:
+                index = begin[part, None] + np.arange(points)
+                dx    = self.x.take(index) - left
+                gap   = self.y.take(index) - level
+                band  = self.band.take(index)
+
+                # Slope bounds of each raw point
+                # A raw point at the row itself divides by zero. Its bounds come
+                # out infinite, open where it holds and empty where it fails,
+                # and NaN, which empties the cone, where it lies on the stop.
+                with np.errstate(divide="ignore", invalid="ignore"):
+                    lower = (gap - band) / dx
+                    upper = np.add(gap, band, out=gap) / dx
+                rising  = np.maximum.accumulate(np.minimum(lower, upper), axis=1)
+                falling = np.minimum.accumulate(np.maximum(lower, upper, out=upper), axis=1)
+
+                # Cone at the last raw point of each target
+                fresh = judged[part] >= 0
+                at    = np.maximum(judged[part], 0) + points * np.arange(len(slope))[:, None]
+                below[fresh] = rising.ravel()[at[fresh]]
+                above[fresh] = falling.ravel()[at[fresh]]
+
+            below = np.maximum(below, low[part, None])
+            above = np.minimum(above, high[part, None])
+            verdict[part]         = (below < slope) & (slope < above)
+            low[part], high[part] = below[:, -1], above[:, -1]
+
+        shape = (count, *targets.shape)
+        return verdict.reshape(shape), low.reshape(shape[:2]), high.reshape(shape[:2])
+
+    def reach(self, starts, end):
+        """Every chord from the starts to a row up to end, as sources and targets.
+
+        The window of rows tried from each start doubles while every cone of
+        that start stays open.
+        """
+        sources, targets = [], []
+        begin   = self.first[:, starts]
+        carried = (np.full(begin.shape, -np.inf), np.full(begin.shape, np.inf))
+        done, span = 0, FIRST_SPAN
+        while starts.size:
+            rows     = starts[:, None] + np.arange(done + 1, span + 1)
+            feasible = rows <= end
+            rows     = np.minimum(rows, end)
+            verdict, low, high = self.judge(starts, rows, begin, carried)
+            feasible &= verdict.all(axis=0)
+            found, offsets = np.nonzero(feasible)
+            sources.append(starts[found])
+            targets.append(rows[found, offsets])
+
+            # Farther rows only from starts whose cones are all still open
+            more    = np.all(low < high, axis=0) & (starts + span < end)
+            starts  = starts[more]
+            begin   = self.last[:, rows[more, -1]] + 1
+            carried = (low[:, more], high[:, more])
+            done, span = span, 2 * span
+        return np.concatenate(sources), np.concatenate(targets)
+
+    def path(self, start, end):
+        """Fewest rows from start to end, and the farthest row reached.
+
+        The search is breadth first from start. Rows of one step are expanded
+        farthest first, and it stops as soon as end is reached. Each row is
+        entered from the farthest row of the step before that reaches it. The
+        rows are None when end is out of reach.
+        """
+        parent    = np.full(end - start + 1, -1)
+        parent[0] = start
+        frontier  = np.array([start])
+        while parent[-1] < 0 and frontier.size:
+            fresh = []
+            for batch in range(0, frontier.size, ROW_BATCH):
+                sources, targets = self.reach(frontier[::-1][batch:batch + ROW_BATCH], end)
+                new              = parent[targets - start] < 0
+                order            = np.lexsort((-sources[new], targets[new]))
+                sources          = sources[new][order]
+                targets, largest = np.unique(targets[new][order], return_index=True)
+                parent[targets - start] = sources[largest]
+                fresh.append(targets)
+                if parent[-1] >= 0:
+                    break
+            frontier = np.unique(np.concatenate(fresh))
+
+        reached = start + int(np.flatnonzero(parent >= 0)[-1])
+        if parent[-1] < 0:
+            return None, reached
+        rows, i = [], parent[-1]
+        while i != start:
+            rows.append(int(i))
+            i = parent[i - start]
+        return rows[::-1], reached
+
+
 def select_rows(columns, lo, hi, required, limit, name,
                 stop=IV_STOP, scale=iv_scale, step=GRID_STEP, labels=COLUMNS):
     """Fewest rows shared by every column that hold each column under the stop.
 
-    Between two required rows, each row is placed as far on as the segment
-    from the previous row still holds every column under the stop. Where the
-    segment error grows with its length, as it does on convex and concave
-    stretches, no placement needs fewer rows.
+    Between two required rows, the rows are a shortest chain of candidates
+    whose chords each hold every column under the stop. A chain that places
+    each row as far on as it can is not the shortest where the chord error
+    does not grow with its length, as on a ringing waveform.
     """
     if len(labels) != len(columns):
         labels = [str(k) for k in range(len(columns))]
@@ -163,20 +331,30 @@ def select_rows(columns, lo, hi, required, limit, name,
     # Values at every candidate row
     # Values are rounded as the IBIS file writes them, so the stop holds for
     # the table that ships and not only for the unrounded one.
-    values = np.array([read_sweep(column[0], column[1], candidates, f"{name} {label}")
+    tolerance = step * 1e-6
+    values = np.array([read_sweep(column[0], column[1], candidates, f"{name} {label}",
+                                  margin=tolerance)
                        for column, label in zip(columns, labels)])
     values = np.vectorize(round6, otypes=[float])(values)
 
     # Raw points inside the range, in rising order
-    tolerance = step * 1e-6
-    points    = []
-    for column in columns:
+    points = []
+    for column, label in zip(columns, labels):
         x       = np.asarray(column[0], dtype=float)
         y       = np.asarray(column[1], dtype=float)
         divisor = np.asarray(column[2], dtype=float) if len(column) > 2 else scale(x, y)
         inside  = (x >= lo - tolerance) & (x <= hi + tolerance)
+        if divisor.shape != x.shape:
+            raise FrivetError(f"{name} {label}: {divisor.size} divisors of the error "
+                              f"measure for {x.size} raw points")
+        wrong = inside & ~(divisor > 0)
+        if wrong.any():
+            k = int(np.argmax(wrong))
+            raise FrivetError(f"{name} {label}: divisor {divisor[k]:.6g} of the error "
+                              f"measure at {x[k]:.6g}, need a positive number")
         order   = np.argsort(x[inside])
         points.append((x[inside][order], y[inside][order], divisor[inside][order]))
+    chords = Chords(points, candidates, values, stop, tolerance)
 
     def segment_error(i, j):
         """Worst measure of the chord from row i to row j, and its column."""
@@ -194,27 +372,6 @@ def select_rows(columns, lo, hi, required, limit, name,
                 worst, column = error, k
         return worst, column
 
-    def farthest(i, end):
-        """Last row after i whose segment from i holds, searched by doubling."""
-        good, reach = i + 1, 1
-        while True:
-            probe = min(i + 2 * reach, end)
-            if segment_error(i, probe)[0] < stop:
-                good = probe
-                if probe == end:
-                    return end
-                reach *= 2
-            else:
-                bad = probe
-                break
-        while bad - good > 1:
-            middle = (good + bad) // 2
-            if segment_error(i, middle)[0] < stop:
-                good = middle
-            else:
-                bad = middle
-        return good
-
     def worst_error(chosen):
         """Worst measure over every column with the given rows, and its column."""
         rows = candidates[chosen]
@@ -230,17 +387,16 @@ def select_rows(columns, lo, hi, required, limit, name,
     # Rows between required rows
     anchors = np.flatnonzero(chosen)
     for start, end in zip(anchors[:-1], anchors[1:]):
-        i = start
-        while i < end:
-            if segment_error(i, i + 1)[0] >= stop:
-                error, column = segment_error(i, i + 1)
-                raise FrivetError(f"{name}: {error * 1e3:.3f} mV error between neighbouring "
-                                  f"grid points at {candidates[i]:.6g} in the "
-                                  f"{labels[column]} column, stop {stop * 1e3:g} mV")
-            i = farthest(i, end)
-            if not chosen[i] and chosen.sum() >= limit:
-                reached, column = worst_error(chosen)
-                raise FrivetError(f"{name}: {reached * 1e3:.3f} mV error reached with "
+        rows, reached = chords.path(start, end)
+        if rows is None:
+            error, column = segment_error(reached, reached + 1)
+            raise FrivetError(f"{name}: {error * 1e3:.3f} mV error between neighbouring "
+                              f"grid points at {candidates[reached]:.6g} in the "
+                              f"{labels[column]} column, stop {stop * 1e3:g} mV")
+        for i in rows:
+            if chosen.sum() >= limit:
+                error, column = worst_error(chosen)
+                raise FrivetError(f"{name}: {error * 1e3:.3f} mV error reached with "
                                   f"{chosen.sum()} rows, worst in the {labels[column]} "
                                   f"column; more than {limit} rows are needed to hold "
                                   f"every column under {stop * 1e3:g} mV")
@@ -522,3 +678,139 @@ def spread_warning(fit, name):
         return None
     return (f"C_comp of {name} spreads by {fit.spread * 100:.1f} % across 10 MHz to 1 GHz "
             f"at one bias point, more than {CCOMP_SPREAD_WARNING * 100:g} %.")
+
+
+# ---- V-t tables --------------------------------------------------------------
+
+VT_STOP      = 0.5e-3        # V
+VT_ROW_LIMIT = 1000
+VT_ROW_STEP  = 1e-12         # s, row grid
+RAMP_SHARES  = (0.2, 0.8)
+
+
+def window_end(raws, edge, name):
+    """Last row of a V-t table, the shortest run's end on the row grid."""
+    ends = []
+    for raw in raws:
+        time = present(raw.vt_time, float)
+        if time.ndim != 1 or time.size < 2:
+            raise FrivetError(f"{name}: corner {raw.corner.name} has no V-t run "
+                              f"({raw.folder or 'no folder'})")
+        ends.append(time[-1])
+    end = np.floor(min(ends) / VT_ROW_STEP + 1e-6) * VT_ROW_STEP
+    if end <= 0:
+        raise FrivetError(f"{name}: the V-t runs end before the input edge")
+    return float(end)
+
+
+def fixture_voltages(fixture, raws):
+    """V_fixture of each column, typ, min, max."""
+    _, share, volts = fixture.fixture_terms()
+    return [round6(share * raw.rail + volts) for raw in raws]
+
+
+def waveform_tables(raws, fixtures):
+    """[Rising Waveform] and [Falling Waveform] of each fixture, by edge.
+
+    The three columns share their time rows, and each column holds its own
+    raw waveform within 0.5 mV from the input's 50 % crossing to the end of
+    the shortest run.
+    """
+    raws = checked(raws)
+    tables = {edge: [] for edge in EDGES}
+    for edge in EDGES:
+        for fixture in fixtures:
+            name = f"[{edge.title()} Waveform] {fixture.name}"
+            columns = []
+            for raw in raws:
+                pad = raw.vt_pad.get((edge, fixture.name))
+                if pad is None:
+                    raise FrivetError(f"{name}: corner {raw.corner.name} has no waveform "
+                                      f"({raw.folder or 'no folder'})")
+                columns.append((present(raw.vt_time, float), present(pad, float)))
+            end = window_end(raws, edge, name)
+            selection = select_rows(columns, 0.0, end, [0.0, end], VT_ROW_LIMIT, name,
+                                    stop=VT_STOP, scale=vt_scale, step=VT_ROW_STEP)
+
+            resistance, _, _ = fixture.fixture_terms()
+            typ, minimum, maximum = fixture_voltages(fixture, raws)
+            tables[edge].append(Waveform(
+                r_fixture=round6(resistance), v_fixture=typ, v_fixture_min=minimum,
+                v_fixture_max=maximum, time=selection.rows.copy(),
+                typ=selection.values[0].copy(), min=selection.values[1].copy(),
+                max=selection.values[2].copy()))
+    return tables
+
+
+def waveform_error(table, raw, column, edge, fixture_name):
+    """Worst difference of a written V-t column from its raw waveform, V."""
+    time = present(raw.vt_time, float)
+    pad  = present(raw.vt_pad[(edge, fixture_name)], float)
+    inside = (time >= table.time[0]) & (time <= table.time[-1])
+    played = np.interp(time[inside], table.time, table.column(column))
+    return float(np.max(np.abs(played - pad[inside])))
+
+
+# ---- [Ramp] ------------------------------------------------------------------
+
+def ramp_fixtures(fixtures):
+    """Fixtures of [Ramp]: to ground for the rising edge, to the rail for the falling.
+
+    These are the loads that the IBIS specification's [Ramp] section names,
+    and both must have one resistance, the R_load of the file.
+    """
+    ground = [f for f in fixtures if f.fixture_terms()[1:] == (0.0, 0.0)]
+    rail   = [f for f in fixtures if f.fixture_terms()[1:] == (1.0, 0.0)]
+    if len(ground) != 1 or len(rail) != 1:
+        raise FrivetError("[Ramp] needs one fixture to ground and one to the rail, found "
+                          f"{[f.name for f in ground]} and {[f.name for f in rail]}")
+    if ground[0].fixture_terms()[0] != rail[0].fixture_terms()[0]:
+        raise FrivetError(f"[Ramp] fixtures {ground[0].name} and {rail[0].name} differ in "
+                          "resistance, and [Ramp] holds one R_load")
+    return ground[0], rail[0]
+
+
+def ramp_rate(time, voltage, where):
+    """dV and dt of 20 % to 80 % of a waveform's swing, last crossings."""
+    time, voltage = present(time, float), present(voltage, float)
+    if time.size < 2 or time.shape != voltage.shape:
+        raise FrivetError(f"{where}: waveform missing")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
+        raise FrivetError(f"{where}: NaN in the waveform")
+    swing = float(voltage[-1] - voltage[0])
+    if swing == 0:
+        raise FrivetError(f"{where}: the waveform does not swing")
+
+    times = []
+    for share in RAMP_SHARES:
+        crossing = last_crossing(time, voltage, voltage[0] + share * swing, swing > 0)
+        if crossing is None:
+            raise FrivetError(f"{where}: no crossing of {share * 100:g} % of the swing")
+        times.append(crossing)
+    dt = times[1] - times[0]
+    if dt <= 0:
+        raise FrivetError(f"{where}: the 80 % crossing does not follow the 20 % one")
+    return (RAMP_SHARES[1] - RAMP_SHARES[0]) * abs(swing), dt
+
+
+def ramp(raws, fixtures):
+    """[Ramp] of every column from the raw waveforms."""
+    raws = checked(raws)
+    ground, rail = ramp_fixtures(fixtures)
+    rates = {"rising": [], "falling": []}
+    for raw in raws:
+        for edge, fixture in (("rising", ground), ("falling", rail)):
+            pad = raw.vt_pad.get((edge, fixture.name))
+            where = f"[Ramp] {edge} into {fixture.name}, corner {raw.corner.name}"
+            if pad is None:
+                raise FrivetError(f"{where}: waveform missing")
+            rates[edge].append(ramp_rate(raw.vt_time, pad, where))
+
+    def triple(values):
+        return Triple(*(round6(value) for value in values))
+
+    return Ramp(dv_rise=triple(dv for dv, _ in rates["rising"]),
+                dt_rise=triple(dt for _, dt in rates["rising"]),
+                dv_fall=triple(dv for dv, _ in rates["falling"]),
+                dt_fall=triple(dt for _, dt in rates["falling"]),
+                r_load=round6(ground.fixture_terms()[0]))

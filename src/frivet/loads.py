@@ -72,6 +72,31 @@ class Load:
     def observed_net(self, prefix, pad):
         return pad if self.observe == "pad" else f"{prefix}_{self.observe}"
 
+    def fixture_terms(self):
+        """R_fixture, and V_fixture as a share of the rail plus volts.
+
+        IBIS describes a fixture as one resistor from the pad to a fixed
+        voltage. Anything else is refused.
+        """
+        resistors = [e for e in self.elements if e.kind == "R" and "pad" in e.nodes]
+        others = [e for e in self.elements if e not in resistors]
+        if len(resistors) != 1 or len(self.elements) > 2:
+            raise FrivetError(f"fixture {self.name}: IBIS takes one resistor from the pad "
+                              "to a fixed voltage")
+        resistor = resistors[0]
+        far = next(node for node in resistor.nodes if node != "pad")
+        if far == "gnd" and not others:
+            return resistor.value, 0.0, 0.0
+        if (len(others) == 1 and others[0].kind == "V"
+                and sorted(others[0].nodes) == sorted((far, "gnd")) and far != "gnd"):
+            source = others[0]
+            sign = 1.0 if source.nodes[0] == far else -1.0
+            if source.rail is not None:
+                return resistor.value, sign * source.rail, 0.0
+            return resistor.value, 0.0, sign * source.value
+        raise FrivetError(f"fixture {self.name}: IBIS takes one resistor from the pad "
+                          "to ground or to a source")
+
 
 def _element(entry, where):
     try:

@@ -6,8 +6,10 @@ import os
 import shutil
 from pathlib import Path
 
-from frivet import FrivetError, bench, extract, ibis, playback, report
+from frivet import FrivetError, bench, extract, ibis, playback, report, switching
+from frivet import loads as loadlist
 from frivet import pinmap as pinmaps
+from frivet.corners import COLUMNS
 from frivet.ibis.model import Component, IbisFile, Model, Pin, Triple
 
 REPLAY_LIMIT = 1e-3
@@ -38,6 +40,14 @@ def notes(fits, raws, name):
         "stands for (trapezoid rule). The charge that a 10 ns ramp from 0 V to the "
         "rail draws, less the 3-stated DC current, must agree within 5%.",
         "",
+        "The V-t tables are transients of the buffer into each fixture, its data input "
+        "ramped linearly in 50 ps with the enable asserted, time zero at the input's 50% "
+        "crossing, 1 ps maximum step. The three columns share their time rows, and each "
+        "column holds its own waveform within 0.5 mV. An IBIS simulator derives the "
+        "switching coefficients from the two tables of an edge with C_comp compensated, "
+        "as this file's check does. The ramp rates are taken from the rising edge into "
+        "the fixture to ground and the falling edge into the fixture to the rail.",
+        "",
     ]
     for fit, raw in zip(fits, raws):
         lines.append(f"Corner {raw.corner.name} ({raw.corner.column}): C_comp "
@@ -52,10 +62,11 @@ def notes(fits, raws, name):
     return "\n".join(lines)
 
 
-def assemble(pinmap, raws, command, revision):
+def assemble(pinmap, raws, fixtures, command, revision):
     """IBIS file of one buffer and the figures of its extraction."""
     gnd_clamp, power_clamp = extract.clamp_tables(raws)
     pulldown, pullup = extract.pull_tables(raws, (gnd_clamp, power_clamp))
+    waveforms = extract.waveform_tables(raws, fixtures)
 
     name = pinmap.cell
     fits = [extract.c_comp(raw) for raw in raws]
@@ -68,8 +79,10 @@ def assemble(pinmap, raws, command, revision):
         c_comp=triple(fit.value for fit in fits),
         temperature_range=triple(raw.corner.temp for raw in raws),
         voltage_range=triple(raw.rail for raw in raws),
-        pulldown=pulldown, pullup=pullup, gnd_clamp=gnd_clamp, power_clamp=power_clamp)
-    figures = checks(model, raws)
+        pulldown=pulldown, pullup=pullup, gnd_clamp=gnd_clamp, power_clamp=power_clamp,
+        ramp=extract.ramp(raws, fixtures), rising=waveforms["rising"],
+        falling=waveforms["falling"])
+    figures = checks(model, raws, fixtures)
 
     pins = [Pin(pinmap.pins[pad], pad, name) for pad in pinmap.pads]
     pins += [Pin(pinmap.pins["VCC"], "VCC", "POWER"), Pin(pinmap.pins["GND"], "GND", "GND")]
@@ -86,9 +99,16 @@ def assemble(pinmap, raws, command, revision):
     return ibis_file, figures
 
 
-def checks(model, raws):
+def checks(model, raws, fixtures):
     """Extraction figures for the report. A replay over 1 mV stops the model."""
-    figures = {"tables": extract.table_errors(raws, model), "replay": {}, "driven": {}}
+    figures = {"tables": extract.table_errors(raws, model), "replay": {}, "driven": {},
+               "waveforms": {}}
+    for edge in ("rising", "falling"):
+        for fixture, waveform in zip(fixtures, getattr(model, edge)):
+            figures["waveforms"][(edge, fixture.name)] = {
+                raw.corner.column: extract.waveform_error(waveform, raw, raw.corner.column,
+                                                          edge, fixture.name)
+                for raw in raws}
     for raw in raws:
         column = raw.corner.column
         error = extract.replay_error(model.gnd_clamp, model.power_clamp, raw, column)
@@ -112,22 +132,35 @@ def write_atomic(path, text):
     os.replace(temporary, path)
 
 
-def build(netlist, pinmap_path, out, corners, command, revision):
+def coefficients(parsed):
+    """Ku and Kd of both edges and columns from the parsed file.
+
+    The playback solves them again from the same file. Here they stop a model
+    whose two fixtures give a singular system, and feed the report's plot.
+    """
+    model = parsed.models[0]
+    return {(edge, column): switching.solve(model, column, edge)
+            for edge in ("rising", "falling") for column in COLUMNS}
+
+
+def build(netlist, pinmap_path, out, corners, command, revision, loads_path=None):
     """Bench, extraction, IBIS file, parse-back and playback deck of one buffer."""
     netlist, out = Path(netlist), Path(out)
     if not netlist.is_file():
         raise FrivetError(f"no netlist at {netlist}")
     pinmap = pinmaps.load(pinmap_path)
     pinmaps.check_netlist(pinmap, netlist)
+    fixtures, _ = loadlist.load(loads_path)
     out.mkdir(parents=True, exist_ok=True)
 
-    raws = bench.run_corners(pinmap, netlist, corners, out / "runs")
-    ibis_file, figures = assemble(pinmap, raws, command, revision)
+    raws = bench.run_corners(pinmap, netlist, corners, fixtures, out / "runs")
+    ibis_file, figures = assemble(pinmap, raws, fixtures, command, revision)
     ibis.quantise(ibis_file)
 
     ibs_path = out / f"{pinmap.cell}.ibs"
     ibis.save(ibis_file, ibs_path)
     parsed = ibis.read(ibs_path)
+    figures["coefficients"] = coefficients(parsed)
 
     playback_path = out / f"{pinmap.cell}.playback.spice"
     write_atomic(playback_path, playback.library(parsed, f"playback of {ibs_path.name}"))

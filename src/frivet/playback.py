@@ -8,10 +8,13 @@ from frivet import FrivetError
 from frivet.corners import COLUMNS
 
 PAIRS_PER_LINE = 4
+POINTS_PER_LINE = 6
 
 
-def subckt_name(model_name, column):
-    return f"{model_name}_{column}".lower()
+def subckt_name(model_name, column, c_scale=1.0):
+    """Subcircuit of one column, with C_comp scaled by c_scale where it is not 1."""
+    name = f"{model_name}_{column}".lower()
+    return name if c_scale == 1.0 else f"{name}_c{round(c_scale * 100):03d}"
 
 
 def _pwl(table, column, argument, where):
@@ -28,17 +31,18 @@ def _pwl(table, column, argument, where):
     return lines
 
 
-def model_subckt(model, column):
+def model_subckt(model, column, c_scale=1.0):
     """One IBIS column of a model. Currents are positive into the pad.
 
     The pull-up and POWER clamp tables are rail-relative, so they are read at
     v(vcc, pad) and their current flows from the pad into the rail.
     """
-    name = subckt_name(model.name, column)
+    name = subckt_name(model.name, column, c_scale)
     where = f"[Model] {model.name}"
     c_comp = getattr(model.c_comp, column)
     if c_comp is None:
         raise FrivetError(f"{where}: C_comp {column} is NA")
+    c_comp *= c_scale
 
     lines = [f".subckt {name} pad vcc gnd ku kd"]
     tables = [("Bpd", model.pulldown,    "pad gnd", "v(pad, gnd)", "v(kd) *"),
@@ -53,6 +57,30 @@ def model_subckt(model, column):
     lines.append(f"Ccomp pad gnd {c_comp:.9g}")
     lines.append(f".ends {name}")
     return "\n".join(lines)
+
+
+def coefficient_sources(name, coefficients, zero):
+    """Ku and Kd of one edge as PWL sources on nodes ku_NAME and kd_NAME.
+
+    Each table starts at time zero of the stimulus. One grid step before it
+    the source holds the static solution of the first row, and after its end
+    the last value.
+    """
+    lines = []
+    step = coefficients.time[1] - coefficients.time[0] if len(coefficients.time) > 1 else 0
+    if not step > 0:
+        raise FrivetError(f"{name}: the switching coefficients hold fewer than 2 points")
+    for node, values, hold in (("ku", coefficients.ku, coefficients.hold[0]),
+                               ("kd", coefficients.kd, coefficients.hold[1])):
+        if not (np.all(np.isfinite(values)) and np.isfinite(hold)):
+            raise FrivetError(f"{node} of {name}: NaN in the switching coefficients")
+        points = [f"{zero + coefficients.time[0] - step:.9g} {hold:.9g}"]
+        points += [f"{zero + t:.9g} {value:.9g}" for t, value in zip(coefficients.time, values)]
+        lines.append(f"V{node}_{name} {node}_{name} 0 PWL(")
+        for k in range(0, len(points), POINTS_PER_LINE):
+            last = k + POINTS_PER_LINE >= len(points)
+            lines.append("+ " + " ".join(points[k:k + POINTS_PER_LINE]) + (")" if last else ""))
+    return lines
 
 
 def library(ibis, source):

@@ -2,11 +2,13 @@
 # raw.py    raw sweeps of one corner as read from the bench
 # ------------------------------------------------------------------------------
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
 from frivet.corners import Corner
+
+EDGES = ("rising", "falling")
 
 
 @dataclass
@@ -24,4 +26,6 @@ class RawCorner:
     ramp_time:    np.ndarray     # charge check, s
     ramp_voltage: np.ndarray     # V
     ramp_current: np.ndarray     # A
-    folder:       str = ""       # run folder, for messages
+    vt_time:      np.ndarray | None = None     # V-t runs, s from the input's 50 % crossing
+    vt_pad:       dict = field(default_factory=dict)  # (edge, fixture) to pad voltage, V
+    folder:       str = ""                     # run folder, for messages

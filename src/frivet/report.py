@@ -1,10 +1,11 @@
 # ------------------------------------------------------------------------------
-# report.py    model report and I-V plots
+# report.py    model and comparison reports with their plots
 # ------------------------------------------------------------------------------
 
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -44,6 +45,10 @@ def write(parsed, raws, out, figures):
 
     model = parsed.models[0]
     iv_plot(model, plots / "iv.png")
+    fixture_names = [name for edge, name in figures["waveforms"] if edge == "rising"]
+    vt_plot(model, raws, fixture_names, plots / "vt.png")
+    coefficient_plot(figures["coefficients"], f"{model.name}: Ku and Kd from the parsed file",
+                     plots / "coefficients.png")
 
     lines = [f"# {model.name}", "",
              "## 1. Model", "",
@@ -82,7 +87,29 @@ def write(parsed, raws, out, figures):
         lines.append(f"| {state} | " + " | ".join(f"{error * 1e3:.3f} at {at:.3f} V"
                                                    for error, at in cells) + " |")
 
-    lines += ["", "## 3. Notes of the IBIS file", "", parsed.notes, ""]
+    lines += ["", "## 3. V-t tables and [Ramp]", "",
+              "Each V-t table is listed with its rows and the worst difference of each "
+              "column from its raw waveform, in mV, under linear interpolation. The stop "
+              "is 0.5 mV.", "",
+              "| Table | Rows | typ | min | max |", "|---|---|---|---|---|"]
+    for (edge, name), errors in figures["waveforms"].items():
+        waveform = getattr(model, edge)[fixture_names.index(name)]
+        lines.append(f"| [{edge.title()} Waveform] {name} | {len(waveform.time)} | "
+                     + " | ".join(f"{errors[c] * 1e3:.3f}" for c in COLUMNS) + " |")
+    ramp = model.ramp
+    lines += ["", f"[Ramp] was taken into R_load = {ramp.r_load:g} ohm. Its rates are "
+              "listed below as 20 % to 80 % of the swing over its time.", "",
+              "| Edge | typ | min | max |", "|---|---|---|---|"]
+    for label, dv, dt in (("rising", ramp.dv_rise, ramp.dt_rise),
+                          ("falling", ramp.dv_fall, ramp.dt_fall)):
+        lines.append(f"| {label} | " + " | ".join(
+            f"{getattr(dv, c):.4g} V / {getattr(dt, c) * 1e12:.2f} ps" for c in COLUMNS) + " |")
+    least = min(solved.determinant for solved in figures["coefficients"].values())
+    lines += ["", "Ku and Kd solved from the parsed file are plotted in plots/coefficients.png, "
+              f"and the V-t tables in plots/vt.png. The least determinant of the two-fixture "
+              f"system is {least:.3f} of the larger diagonal product (limit 0.001).", ""]
+
+    lines += ["", "## 4. Notes of the IBIS file", "", parsed.notes, ""]
 
     path = out / "report.md"
     path.write_text("\n".join(lines))
@@ -112,4 +139,189 @@ def dc_plot(levels, title, path):
     axis.grid(True, axis="y", alpha=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
+# ---- V-t tables of the model -------------------------------------------------
+
+def vt_plot(model, raws, fixture_names, path):
+    """Each V-t table as written over the raw waveform of its column."""
+    waveforms = [(edge, name, waveform) for edge in ("rising", "falling")
+                 for name, waveform in zip(fixture_names, getattr(model, edge))]
+    figure, axes = plt.subplots(2, max(1, len(fixture_names)), figsize=(12, 8), squeeze=False)
+    for axis, (edge, name, waveform) in zip(axes.flat, waveforms):
+        for raw in raws:
+            column = raw.corner.column
+            axis.plot(raw.vt_time * 1e9, raw.vt_pad[(edge, name)], linewidth=0.8,
+                      color=STYLE[column], alpha=0.5)
+            axis.plot(waveform.time * 1e9, waveform.column(column), ".", markersize=2,
+                      color=STYLE[column], label=f"{column} ({raw.corner.name})")
+        axis.set_title(f"[{edge.title()} Waveform] into {name}, {len(waveform.time)} rows",
+                       fontsize=10)
+        axis.set_xlabel("time from the input's 50 % crossing (ns)")
+        axis.set_ylabel("pad (V)")
+        span = max(edge_span(raw.vt_time, raw.vt_pad[(edge, name)]) for raw in raws)
+        axis.set_xlim(-0.05, max(0.2e-9, 1.5 * span) * 1e9)
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=8)
+    figure.suptitle(f"{model.name}: V-t tables as written (dots) over the raw waveforms")
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
+def coefficient_plot(coefficients, title, path):
+    """Ku and Kd of each edge and column."""
+    edges = sorted({edge for edge, _ in coefficients}, reverse=True)
+    figure, axes = plt.subplots(1, len(edges), figsize=(12, 4.5), squeeze=False)
+    for axis, edge in zip(axes.flat, edges):
+        for (name, column), solved in coefficients.items():
+            if name != edge:
+                continue
+            axis.plot(solved.time * 1e9, solved.ku, color=STYLE.get(column, "k"),
+                      linewidth=0.9, label=f"Ku {column}")
+            axis.plot(solved.time * 1e9, solved.kd, "--", color=STYLE.get(column, "k"),
+                      linewidth=0.9, label=f"Kd {column}")
+        axis.set_title(f"{edge} edge")
+        axis.set_xlabel("time from the input edge (ns)")
+        axis.set_xlim(-0.05, 1.0)
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=8, ncol=2)
+    figure.suptitle(title)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
+# ---- Transient comparison ----------------------------------------------------
+
+def crossing_table(crossings, untimed):
+    rows = [f"{'load':<15}{'pad edge':<10}{'threshold':>10}{'t transistor ps':>17}"
+            f"{'t model ps':>12}{'dt ps':>9}{'ratio':>8}"]
+    for item in crossings:
+        rows.append(f"{item.load:<15}{item.edge:<10}{item.threshold * 100:>9.0f}%"
+                    f"{item.t_transistor * 1e12:>17.2f}{item.t_model * 1e12:>12.2f}"
+                    f"{item.dt * 1e12:>9.2f}{item.ratio:>8.3f}")
+    for item in untimed:
+        rows.append(f"{item.load:<15}{item.edge:<10}  untimed, settled swing "
+                    f"{item.swing * 1e3:.1f} mV, under half the rail")
+    return "\n".join(rows)
+
+
+def fixture_table(fixtures):
+    rows = [f"{'fixture run':<28}{'C_comp scale':>13}{'error mV':>10}{'at ps':>10}"]
+    for item in fixtures:
+        rows.append(f"{item.edge + ' waveform ' + str(item.number):<28}{item.c_scale:>13g}"
+                    f"{item.error * 1e3:>10.4f}{item.at * 1e12:>10.1f}")
+    return "\n".join(rows)
+
+
+def write_tran(title, loads, crossings, untimed, fixtures, figures, waves, coefficients,
+               model, column, out):
+    """tran_report.md and the overlay plots of one transient comparison."""
+    out = Path(out)
+    plots = out / "plots"
+    plots.mkdir(exist_ok=True)
+
+    for load in loads:
+        overlay_plot(load, crossings, waves, title, plots / f"tran_{load.name}.png")
+    fixture_plot(model, column, fixtures, waves, title, plots / "fixtures.png")
+    coefficient_plot({(edge, column): solved for (edge, c_scale), solved in coefficients.items()
+                      if c_scale == 1.0}, f"{title}: Ku and Kd", plots / "coefficients.png")
+
+    worst = {}
+    for item in crossings:
+        key = (item.load, item.edge)
+        if key not in worst or item.ratio > worst[key].ratio:
+            worst[key] = item
+    lines = [f"# {title}, crossing times and fixture replay", "",
+             "## 1. Figures", ""]
+    lines += [f"- {name} = {value:.4f}" for name, value in figures.items()]
+    lines += ["", "## 2. Worst crossing of each load and edge", "",
+              "Thresholds lie at 20, 50 and 80 % of the transistor's settled swing at the "
+              "observed node, and each time is the last crossing in the swing's direction, "
+              "from the data input's 50 % crossing. The ratio is abs(dt) over "
+              "max(5 % of t, 2 ps). Every crossing is listed in crossings.csv.", "",
+              "| Load | Class | Edge | Threshold | t transistor (ps) | dt (ps) | Ratio |",
+              "|---|---|---|---|---|---|---|"]
+    for item in worst.values():
+        lines.append(f"| {item.load} | {item.load_class} | {item.edge} | "
+                     f"{item.threshold * 100:.0f} % | {item.t_transistor * 1e12:.2f} | "
+                     f"{item.dt * 1e12:+.2f} | {item.ratio:.3f} |")
+    lines += ["", "## 3. Untimed edges", "",
+              "An edge is timed when its settled swing is at least half the rail. These "
+              "edges are judged for their settled levels by the DC bench only.", ""]
+    if untimed:
+        lines += ["| Load | Edge | Settled swing (mV) |", "|---|---|---|"]
+        lines += [f"| {item.load} | {item.edge} | {item.swing * 1e3:.1f} |" for item in untimed]
+    else:
+        lines.append("None.")
+    lines += ["", "## 4. Model into its own fixtures", "",
+              "The model is driven into each fixture of its V-t tables with C_comp at 0.5, 1 "
+              "and 2 times its value, each with coefficients solved for that C_comp, and "
+              "compared with the table over its window.", "",
+              "```", fixture_table(fixtures), "```", "",
+              "## 5. Plots", "",
+              "plots/tran_LOAD.png overlays transistor and model at the observed node of "
+              "each load, plots/fixtures.png the fixture runs, plots/coefficients.png Ku "
+              "and Kd.", ""]
+    (out / "tran_report.md").write_text("\n".join(lines))
+
+
+def edge_span(time, voltage):
+    """Time after which a waveform stays within 2 % of its swing (5 mV at least) of its end."""
+    band = max(0.02 * abs(voltage[-1] - voltage[0]), 5e-3)
+    away = np.flatnonzero(np.abs(voltage - voltage[-1]) > band)
+    return float(time[away[-1]]) if away.size else float(time[0])
+
+
+def overlay_plot(load, crossings, waves, title, path):
+    keys = [key for key in waves["transistor"] if key[0] == load.name]
+    figure, axes = plt.subplots(1, len(keys), figsize=(12, 4.5), squeeze=False)
+    for axis, key in zip(axes.flat, keys):
+        for run, style in (("transistor", "-"), ("model", "--")):
+            time, voltage = waves[run][key]
+            axis.plot(time * 1e9, voltage, style, linewidth=1.0, label=run)
+        marks = [item for item in crossings if (item.load, item.edge) == key]
+        for item in marks:
+            axis.axhline(item.level, color="grey", linewidth=0.5, alpha=0.6)
+            axis.plot([item.t_transistor * 1e9], [item.level], "k|", markersize=10)
+        ratio = max((item.ratio for item in marks), default=None)
+        label = f", worst ratio {ratio:.3f}" if ratio is not None else ", untimed"
+        axis.set_title(f"pad {key[1]}{label}", fontsize=10)
+        axis.set_xlabel("time from the input's 50 % crossing (ns)")
+        axis.set_ylabel(f"v({load.observe}) (V)")
+        span = edge_span(*waves["transistor"][key])
+        axis.set_xlim(-0.05, max(0.2e-9, 1.5 * span) * 1e9)
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=8)
+    figure.suptitle(f"{title}: {load.name} ({load.load_class})")
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def fixture_plot(model, column, fixtures, waves, title, path):
+    waveforms = [(edge, number, waveform) for edge in ("rising", "falling")
+                 for number, waveform in enumerate(getattr(model, edge), 1)]
+    figure, axes = plt.subplots(2, max(1, len(waveforms) // 2), figsize=(12, 8), squeeze=False)
+    for axis, (edge, number, waveform) in zip(axes.flat, waveforms):
+        axis.plot(waveform.time * 1e9, waveform.column(column), "k.", markersize=2,
+                  label="V-t table")
+        for item in fixtures:
+            if (item.edge, item.number) == (edge, number):
+                time, voltage = waves["model"][(edge, number, item.c_scale)]
+                axis.plot(time * 1e9, voltage, linewidth=0.8,
+                          label=f"C_comp x {item.c_scale:g}: {item.error * 1e3:.3f} mV")
+        axis.set_title(f"{edge} waveform {number} (V_fixture "
+                       f"{waveform.fixture_voltage(column):g} V)", fontsize=10)
+        axis.set_xlabel("time from the input edge (ns)")
+        axis.set_ylabel("pad (V)")
+        span = edge_span(waveform.time, waveform.column(column))
+        axis.set_xlim(-0.05, max(0.2e-9, 1.5 * span) * 1e9)
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=8)
+    figure.suptitle(f"{title}: model into its own fixtures")
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
     plt.close(figure)

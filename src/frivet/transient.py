@@ -1,0 +1,273 @@
+# ------------------------------------------------------------------------------
+# transient.py    crossing times of model and transistors into unseen loads
+# ------------------------------------------------------------------------------
+
+import csv
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from frivet import FrivetError, playback, report, switching, timing
+from frivet.bench import (EDGE_MATCH, EDGE_WINDOW, EDGE_ZERO, OPTIONS, VT_STEP, edge_zero,
+                          input_net, read_wrdata, run_ngspice, switching_lines)
+from frivet.raw import EDGES
+
+DONE_MARK     = "frivet transient comparison done"
+INPUT_EDGES   = ("rise", "fall")
+C_SCALES      = (0.5, 1.0, 2.0)
+CLASSES       = ("series_r", "shunt_c", "pull_rail")
+
+
+@dataclass
+class Run:
+    """One waveform of a run: its name in the deck and the node it observes."""
+    name: str
+    node: str
+
+
+@dataclass
+class Fixture:
+    """The model into one of its own fixtures at one C_comp scale."""
+    edge:    str
+    number:  int
+    c_scale: float
+    error:   float            # V
+    at:      float            # s
+
+
+# ---- Stimulus ------------------------------------------------------------------
+
+def input_states(pinmap, input_edge):
+    """Driven states before and after an edge of the data input."""
+    low  = [s for s in ("drive_low", "drive_high") if pinmap.levels(s)[pinmap.data] == 0]
+    high = [s for s in ("drive_low", "drive_high") if pinmap.levels(s)[pinmap.data] == 1]
+    if len(low) != 1 or len(high) != 1:
+        raise FrivetError(f"{pinmap.cell}: the driven vectors do not differ in the data "
+                          f"input {pinmap.data}")
+    return (low[0], high[0]) if input_edge == "rise" else (high[0], low[0])
+
+
+def pad_edge(model, input_edge):
+    """The pad edge that the file's Polarity gives for an edge of the data input."""
+    inverting = (model.polarity or "Non-Inverting").lower() == "inverting"
+    rising = (input_edge == "rise") != inverting
+    return "rising" if rising else "falling"
+
+
+def transistor_edge(pinmap, input_edge):
+    """The pad edge, rise or fall, that the pin map gives for an edge of the data input."""
+    inverting = pinmap.polarity == "inverting"
+    return "rise" if (input_edge == "rise") != inverting else "fall"
+
+
+def case_name(load, input_edge):
+    return f"{load.name}_{input_edge}".lower()
+
+
+# ---- Decks ---------------------------------------------------------------------
+
+def control(vectors, output):
+    probes = " ".join(f"v({vector})" for vector in vectors)
+    return "\n".join([".control", "set num_threads=1", "set wr_singlescale",
+                      "set wr_vecnames", "option numdgt=9",
+                      f"tran {VT_STEP:g} {EDGE_ZERO + EDGE_WINDOW:g} 0 {VT_STEP:g}",
+                      f"wrdata {output} {probes}", f"echo {DONE_MARK}", ".endc", ".end", ""])
+
+
+def transistor_deck(pinmap, loads, setting):
+    """Every load and both input edges on the transistor netlist, one transient."""
+    lines = [f"* frivet transient comparison, transistors, {pinmap.cell} "
+             f"{setting.corner.name}", setting.header, f".include {setting.netlist}",
+             OPTIONS, "", f"Vrail rail 0 {setting.rail:g}"]
+    runs, vectors = {}, []
+    for load in loads:
+        for input_edge in INPUT_EDGES:
+            name = case_name(load, input_edge)
+            pad = f"p_{name}"
+            before, after = input_states(pinmap, input_edge)
+            lines += ["", f"* {load.name}, data input {input_edge}",
+                      *switching_lines(pinmap, before, after, setting.rail, name, pad),
+                      *load.spice(name, pad, setting.rail)]
+            key = (load.name, transistor_edge(pinmap, input_edge))
+            runs[key] = Run(name, load.observed_net(name, pad))
+            vectors += [input_net(pinmap, name), runs[key].node]
+    return "\n".join(lines) + "\n" + control(vectors, "waves.txt"), runs
+
+
+def model_deck(pinmap, model, loads, setting, coefficients):
+    """The model into every load, and into its own fixtures at three C_comp scales."""
+    column = setting.corner.column
+    lines = [f"* frivet transient comparison, IBIS model, {model.name} {setting.corner.name}",
+             ".include playback.spice", OPTIONS, "", f"Vrail rail 0 {setting.rail:g}"]
+
+    # Switching coefficients
+    for (edge, c_scale), solved in coefficients.items():
+        lines += ["", *playback.coefficient_sources(source_name(edge, c_scale), solved,
+                                                    EDGE_ZERO)]
+
+    runs, vectors = {}, []
+    subckt = playback.subckt_name(model.name, column)
+    for load in loads:
+        for input_edge in INPUT_EDGES:
+            name = case_name(load, input_edge)
+            pad = f"p_{name}"
+            nodes = source_name(pad_edge(model, input_edge), 1.0)
+            lines += ["", f"* {load.name}, data input {input_edge}",
+                      f"X{name} {pad} rail 0 ku_{nodes} kd_{nodes} {subckt}",
+                      *load.spice(name, pad, setting.rail)]
+            key = (load.name, transistor_edge(pinmap, input_edge))
+            runs[key] = Run(name, load.observed_net(name, pad))
+            vectors.append(runs[key].node)
+
+    for edge in EDGES:
+        for number, waveform in enumerate(getattr(model, edge), 1):
+            for c_scale in C_SCALES:
+                nodes = source_name(edge, c_scale)
+                name = f"fix_{nodes}_{number}"
+                pad = f"p_{name}"
+                lines += ["", f"* {edge} waveform {number}, C_comp times {c_scale:g}",
+                          f"X{name} {pad} rail 0 ku_{nodes} kd_{nodes} "
+                          f"{playback.subckt_name(model.name, column, c_scale)}",
+                          f"R{name} {pad} ref_{name} {waveform.r_fixture:.9g}",
+                          f"V{name} ref_{name} 0 {waveform.fixture_voltage(column):.9g}"]
+                runs[(edge, number, c_scale)] = Run(name, pad)
+                vectors.append(pad)
+    return "\n".join(lines) + "\n" + control(vectors, "waves.txt"), runs
+
+
+def source_name(edge, c_scale):
+    return f"{edge}_c{round(c_scale * 100):03d}"
+
+
+def model_library(parsed, model, column, source):
+    """The playback library with the subcircuits of every C_comp scale."""
+    text = playback.library(parsed, source)
+    scaled = [playback.model_subckt(model, column, c_scale)
+              for c_scale in C_SCALES if c_scale != 1.0]
+    return text + "\n" + "\n\n".join(scaled) + "\n"
+
+
+# ---- Reading -------------------------------------------------------------------
+
+def read_waves(folder, runs, with_inputs):
+    """Waveforms of a run folder by key, time zero at the input's 50 % crossing."""
+    folder = Path(folder)
+    width = 2 if with_inputs else 1
+    data = read_wrdata(folder / "waves.txt", 1 + width * len(runs))
+    time = data[:, 0]
+    stop = EDGE_ZERO + EDGE_WINDOW
+    if np.any(np.diff(time) <= 0):
+        raise FrivetError(f"{folder}/waves.txt: time does not rise")
+    if abs(time[-1] - stop) > EDGE_MATCH:
+        raise FrivetError(f"{folder}/waves.txt: the transient ends at {time[-1]:.6g} s, "
+                          f"planned {stop:.6g} s")
+
+    waves = {}
+    for k, (key, run) in enumerate(runs.items()):
+        where = f"{folder}/waves.txt {run.name}"
+        if with_inputs:
+            zero = edge_zero(time, data[:, 1 + width * k], where)
+            if abs(zero - EDGE_ZERO) > EDGE_MATCH:
+                raise FrivetError(f"{where}: the data input crosses 50 % at {zero:.6g} s, "
+                                  f"planned {EDGE_ZERO:.6g} s")
+        voltage = data[:, width * (k + 1)]
+        timing.check_settled(time, voltage, where)
+        waves[key] = (time - EDGE_ZERO, voltage)
+    return waves
+
+
+# ---- Comparison ----------------------------------------------------------------
+
+def coefficient_set(model, column):
+    """Ku and Kd of both edges at every C_comp scale, each solved with its C_comp."""
+    base = getattr(model.c_comp, column)
+    return {(edge, c_scale): switching.solve(model, column, edge, base * c_scale)
+            for edge in EDGES for c_scale in C_SCALES}
+
+
+def compare(pinmap, parsed, model, loads, setting, source):
+    """Both runs, the crossings of every load and the fixture replay errors."""
+    column = setting.corner.column
+    coefficients = coefficient_set(model, column)
+
+    out = setting.out
+    (out / "transistor").mkdir(parents=True, exist_ok=True)
+    (out / "model").mkdir(parents=True, exist_ok=True)
+    (out / "model" / "playback.spice").write_text(model_library(parsed, model, column, source))
+
+    transistor_text, transistor_runs = transistor_deck(pinmap, loads, setting)
+    model_text, model_runs = model_deck(pinmap, model, loads, setting, coefficients)
+    jobs = {"transistor": (transistor_text, out / "transistor"),
+            "model":      (model_text, out / "model")}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(run_ngspice, folder, text, ["waves.txt"], DONE_MARK)
+                   for name, (text, folder) in jobs.items()}
+        for future in futures.values():
+            future.result()
+
+    transistor = read_waves(out / "transistor", transistor_runs, with_inputs=True)
+    modelled   = read_waves(out / "model", model_runs, with_inputs=False)
+
+    # Crossings into the loads
+    crossings, untimed = [], []
+    for load in loads:
+        for edge in timing.EDGES:
+            key = (load.name, edge)
+            result = timing.time_edge(load.name, load.load_class, edge, transistor[key],
+                                      modelled[key], setting.rail)
+            if isinstance(result, timing.Untimed):
+                untimed.append(result)
+            else:
+                crossings.extend(result)
+
+    # Fixture replay
+    fixtures = []
+    for edge in EDGES:
+        for number, waveform in enumerate(getattr(model, edge), 1):
+            for c_scale in C_SCALES:
+                time, voltage = modelled[(edge, number, c_scale)]
+                error, at = timing.window_error(waveform.time, waveform.column(column),
+                                                time, voltage)
+                fixtures.append(Fixture(edge, number, c_scale, error, at))
+
+    waves = {"transistor": transistor, "model": modelled}
+    return crossings, untimed, fixtures, waves, coefficients
+
+
+def figures(crossings, fixtures, classes=CLASSES):
+    """Worst timing ratio of each class and the worst fixture error, mV."""
+    result = {}
+    for load_class in classes:
+        result[f"timing_ratio_{load_class}"] = timing.worst(crossings, load_class).ratio
+    if not fixtures:
+        raise FrivetError("no fixture replay to judge")
+    result["fixture_error_mv"] = max(fixture.error for fixture in fixtures) * 1e3
+    return result
+
+
+def write_crossings(crossings, path):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["load", "class", "edge", "threshold", "level_v", "t_transistor_ps",
+                         "t_model_ps", "dt_ps", "ratio"])
+        for item in crossings:
+            writer.writerow([item.load, item.load_class, item.edge, f"{item.threshold:g}",
+                             f"{item.level:.6f}", f"{item.t_transistor * 1e12:.3f}",
+                             f"{item.t_model * 1e12:.3f}", f"{item.dt * 1e12:.3f}",
+                             f"{item.ratio:.4f}"])
+
+
+def run(pinmap, parsed, model, loads, setting, source):
+    """The transient comparison of one corner, its files, and its figures."""
+    crossings, untimed, fixtures, waves, coefficients = compare(
+        pinmap, parsed, model, loads, setting, source)
+    result = figures(crossings, fixtures)
+
+    out = setting.out
+    write_crossings(crossings, out / "crossings.csv")
+    title = f"{model.name} at {setting.corner.name}"
+    report.write_tran(title, loads, crossings, untimed, fixtures, result, waves,
+                      coefficients, model, setting.corner.column, out)
+    return crossings, untimed, fixtures, result

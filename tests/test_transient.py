@@ -1,0 +1,215 @@
+# ------------------------------------------------------------------------------
+# test_transient.py    transient comparison decks, stimulus and figures
+# ------------------------------------------------------------------------------
+
+import shutil
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from frivet import FrivetError, compare, corners, ibis, loads, pinmap, timing, transient
+from frivet.bench import EDGE_WINDOW, EDGE_ZERO, run_ngspice
+from conftest import CASES, require_ngspice
+
+SAMPLE = CASES / "models" / "drv18.ibs"
+PINMAP = CASES / "drv18.pinmap.json"
+
+
+def setting(tmp_path, name="tt"):
+    return compare.setting(corners.load(), 1.8, name, CASES / "drv18.spice", tmp_path)
+
+
+def single_ended():
+    return loads.single_ended(loads.load()[1])
+
+
+# ---- Stimulus ------------------------------------------------------------------
+
+def test_input_states_of_a_non_inverting_buffer():
+    buffer = pinmap.load(PINMAP)
+    assert transient.input_states(buffer, "rise") == ("drive_low", "drive_high")
+    assert transient.input_states(buffer, "fall") == ("drive_high", "drive_low")
+    assert transient.transistor_edge(buffer, "rise") == "rise"
+
+
+def test_input_states_of_an_inverting_buffer():
+    buffer = pinmap.load(PINMAP)
+    buffer.polarity = "inverting"
+    buffer.vectors["drive_high"] = {"A": 0, "OE": 1}
+    buffer.vectors["drive_low"] = {"A": 1, "OE": 1}
+    assert transient.input_states(buffer, "rise") == ("drive_high", "drive_low")
+    assert transient.transistor_edge(buffer, "rise") == "fall"
+    assert transient.transistor_edge(buffer, "fall") == "rise"
+
+
+@pytest.mark.parametrize("polarity, rise, fall", [
+    ("Non-Inverting", "rising", "falling"), ("Inverting", "falling", "rising"),
+    (None, "rising", "falling")])
+def test_model_edge_follows_the_polarity_keyword(polarity, rise, fall):
+    model = replace(ibis.read(SAMPLE).models[0], polarity=polarity)
+    assert transient.pad_edge(model, "rise") == rise
+    assert transient.pad_edge(model, "fall") == fall
+
+
+def test_vectors_without_a_data_edge_are_refused():
+    buffer = pinmap.load(PINMAP)
+    buffer.vectors["drive_high"] = {"A": 0, "OE": 1}
+    with pytest.raises(FrivetError, match="do not differ in the data input A"):
+        transient.input_states(buffer, "rise")
+
+
+# ---- Decks ---------------------------------------------------------------------
+
+def test_transistor_deck_holds_every_load_and_both_edges(tmp_path):
+    buffer = pinmap.load(PINMAP)
+    text, runs = transient.transistor_deck(buffer, single_ended(), setting(tmp_path))
+    assert len(runs) == 20 and text.count(" drv18\n") == 20
+    assert sorted({edge for _, edge in runs}) == ["fall", "rise"]
+    assert runs[("series_33", "rise")].node == "series_33_rise_far"
+    assert "tran 1e-12 1.2125e-08 0 1e-12" in text
+    assert text.count("PWL(0 0 1e-10 0 1.5e-10 1.8)") == 10
+
+
+def test_model_deck_drives_coefficients_and_scaled_fixtures(tmp_path):
+    buffer = pinmap.load(PINMAP)
+    parsed = ibis.read(SAMPLE)
+    model = parsed.models[0]
+    solved = transient.coefficient_set(model, "typ")
+    text, runs = transient.model_deck(buffer, model, single_ended(), setting(tmp_path), solved)
+    assert len(runs) == 20 + 2 * 2 * 3
+    assert "Xseries_33_rise p_series_33_rise rail 0 ku_rising_c100 kd_rising_c100 drv18_typ" \
+        in text
+    assert "drv18_typ_c050" in text and "drv18_typ_c200" in text
+    assert text.count("Vku_") == 6 and text.count("Vkd_") == 6
+    library = transient.model_library(parsed, model, "typ", "sample")
+    assert library.count(".subckt drv18_typ") == 3
+
+
+def test_coefficients_follow_the_scaled_c_comp():
+    model = ibis.read(SAMPLE).models[0]
+    solved = transient.coefficient_set(model, "typ")
+    half, full = solved[("rising", 0.5)], solved[("rising", 1.0)]
+    assert not np.allclose(half.ku, full.ku)
+    assert half.hold == pytest.approx(full.hold)
+
+
+# ---- Reading -------------------------------------------------------------------
+
+def waves_file(folder, runs, time, settle=0.0, with_inputs=True):
+    columns = [time]
+    for _ in runs:
+        if with_inputs:
+            columns.append(1.8 * np.clip((time - EDGE_ZERO) / 50e-12 + 0.5, 0, 1))
+        columns.append(0.9 + settle * time / time[-1])
+    names = ["time"] + [f"v{k}" for k in range(len(columns) - 1)]
+    lines = [" ".join(names)] + [" ".join(f"{v:.9e}" for v in row)
+                                 for row in np.column_stack(columns)]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "waves.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_waves_are_read_from_the_input_crossing(tmp_path):
+    runs = {("a", "rise"): transient.Run("a", "pa"), ("b", "fall"): transient.Run("b", "pb")}
+    time = np.linspace(0, EDGE_ZERO + EDGE_WINDOW, 3001)
+    waves_file(tmp_path, runs, time)
+    waves = transient.read_waves(tmp_path, runs, with_inputs=True)
+    assert waves[("b", "fall")][0][0] == pytest.approx(-EDGE_ZERO)
+
+
+def test_unsettled_wave_fails_naming_the_run(tmp_path):
+    runs = {("a", "rise"): transient.Run("a_rise", "pa")}
+    time = np.linspace(0, EDGE_ZERO + EDGE_WINDOW, 3001)
+    waves_file(tmp_path, runs, time, settle=0.2, with_inputs=False)
+    with pytest.raises(FrivetError, match="waves.txt a_rise: not settled"):
+        transient.read_waves(tmp_path, runs, with_inputs=False)
+
+
+def test_short_run_fails(tmp_path):
+    runs = {("a", "rise"): transient.Run("a_rise", "pa")}
+    waves_file(tmp_path, runs, np.linspace(0, 6e-9, 1001))
+    with pytest.raises(FrivetError, match="the transient ends at"):
+        transient.read_waves(tmp_path, runs, with_inputs=True)
+
+
+def test_missing_wave_fails(tmp_path):
+    runs = {("a", "rise"): transient.Run("a", "pa"), ("b", "fall"): transient.Run("b", "pb")}
+    waves_file(tmp_path, {("a", "rise"): runs[("a", "rise")]},
+               np.linspace(0, EDGE_ZERO + EDGE_WINDOW, 301))
+    with pytest.raises(FrivetError, match="3 columns in the header, expected 5"):
+        transient.read_waves(tmp_path, runs, with_inputs=True)
+
+
+# ---- Figures -------------------------------------------------------------------
+
+def crossing(load_class, ratio, load="x"):
+    return timing.Crossing(load, load_class, "rise", 0.5, 0.9, 1e-10, 1e-10, 0.0, ratio)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_pick_the_worst_in_either_order(order):
+    crossings = [crossing("series_r", 0.2), crossing("series_r", 0.7), crossing("shunt_c", 0.1),
+                 crossing("pull_rail", 1.2), crossing("pull_rail", 0.3)][::order]
+    fixtures = [transient.Fixture("rising", 1, 0.5, 0.4e-3, 0.0),
+                transient.Fixture("falling", 2, 2.0, 1.1e-3, 0.0)][::order]
+    result = transient.figures(crossings, fixtures)
+    assert result == {"timing_ratio_series_r": 0.7, "timing_ratio_shunt_c": 0.1,
+                      "timing_ratio_pull_rail": 1.2, "fixture_error_mv": pytest.approx(1.1)}
+
+
+def test_figures_without_a_class_or_a_fixture_fail():
+    with pytest.raises(FrivetError, match="no timed edge in load class shunt_c"):
+        transient.figures([crossing("series_r", 0.2), crossing("pull_rail", 0.2)],
+                          [transient.Fixture("rising", 1, 1.0, 1e-4, 0.0)])
+    with pytest.raises(FrivetError, match="no fixture replay"):
+        transient.figures([crossing(c, 0.2) for c in transient.CLASSES], [])
+
+
+# ---- Model folder --------------------------------------------------------------
+
+def test_model_folder_named_otherwise_is_found_by_its_files(tmp_path):
+    folder = tmp_path / "trial" / "model"
+    folder.mkdir(parents=True)
+    shutil.copy(SAMPLE, folder / "drv18.ibs")
+    shutil.copy(PINMAP, folder / "drv18.pinmap.json")
+    buffer, parsed, model, path = compare.read_model(folder)
+    assert (buffer.cell, model.name, path.name) == ("drv18", "drv18", "drv18.ibs")
+
+
+@pytest.mark.parametrize("extra", ["other.ibs", "other.pinmap.json"])
+def test_model_folder_with_two_candidates_is_refused(tmp_path, extra):
+    shutil.copy(SAMPLE, tmp_path / "drv18.ibs")
+    shutil.copy(PINMAP, tmp_path / "drv18.pinmap.json")
+    shutil.copy(tmp_path / ("drv18.ibs" if extra.endswith("ibs") else "drv18.pinmap.json"),
+                tmp_path / extra)
+    with pytest.raises(FrivetError, match="2 files ending in"):
+        compare.read_model(tmp_path)
+
+
+def test_missing_model_folder_is_refused(tmp_path):
+    with pytest.raises(FrivetError, match="no model folder"):
+        compare.read_model(tmp_path / "absent")
+
+
+# ---- Model into its own fixtures in ngspice ------------------------------------
+
+@pytest.mark.ngspice
+def test_sample_replays_its_fixtures_in_ngspice(tmp_path):
+    # A second simulation of the fixture figure: the committed model at tt
+    require_ngspice()
+    buffer = pinmap.load(PINMAP)
+    parsed = ibis.read(SAMPLE)
+    model = parsed.models[0]
+    where = setting(tmp_path)
+    solved = transient.coefficient_set(model, "typ")
+    text, runs = transient.model_deck(buffer, model, [], where, solved)
+    (tmp_path / "playback.spice").write_text(
+        transient.model_library(parsed, model, "typ", "sample"))
+    run_ngspice(tmp_path, text, ["waves.txt"], transient.DONE_MARK)
+    waves = transient.read_waves(tmp_path, runs, with_inputs=False)
+    for (edge, number, c_scale), (time, voltage) in waves.items():
+        table = getattr(model, edge)[number - 1]
+        error, _ = timing.window_error(table.time, table.typ, time, voltage)
+        assert error < 2e-3, (edge, number, c_scale)
+        # The pad ends where the fixture and the table say
+        assert voltage[-1] == pytest.approx(table.typ[-1], abs=1e-3)

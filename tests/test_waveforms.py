@@ -1,0 +1,214 @@
+# ------------------------------------------------------------------------------
+# test_waveforms.py    V-t tables and [Ramp] from synthetic waveforms
+# ------------------------------------------------------------------------------
+
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from frivet import FrivetError, extract, loads
+from frivet.loads import Element, Load
+from test_extract import raw_corners
+
+FIXTURES, _ = loads.load()
+WINDOW      = 12e-9
+
+# Delay, time constant, ringing amplitude and period of each corner
+SHAPES = {"tt": (60e-12, 110e-12, 0.030, 160e-12),
+          "ss": (95e-12, 170e-12, 0.022, 230e-12),
+          "ff": (40e-12, 75e-12, 0.041, 120e-12)}
+
+
+def closed_form(corner, edge, fixture, time):
+    """An edge with delay, exponential approach and a decaying ring, per corner.
+
+    The time since the delay is softened over 10 ps, so that the edge starts
+    without a kink, as a transistor's does.
+    """
+    delay, tau, ring, period = SHAPES[corner.name]
+    rail = corner.vdd
+    low, high = (0.0, 0.35 * rail) if fixture == "fixture_gnd_50" else (0.65 * rail, rail)
+    start, end = (low, high) if edge == "rising" else (high, low)
+    soft = 10e-12
+    moving = soft * np.logaddexp(0, (time - delay) / soft)
+    share = 1 - np.exp(-moving / tau)
+    ringing = ring * share * np.exp(-moving / (2 * tau)) * np.sin(2 * np.pi * moving / period)
+    return start + (end - start) * share + np.sign(end - start) * ringing
+
+
+def sample_times(seed):
+    """ngspice-like steps of 0.3 to 1 ps from the run start to the window end."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.3e-12, 1e-12, 20000)
+    time = np.concatenate(([0.0], np.cumsum(steps))) - 125e-12
+    time = time[time < WINDOW]
+    return np.append(time, WINDOW)
+
+
+def with_waveforms(raws, shape=closed_form):
+    result = []
+    for seed, raw in enumerate(raws):
+        time = sample_times(seed)
+        pads = {(edge, fixture.name): shape(raw.corner, edge, fixture.name, time)
+                for edge in ("rising", "falling") for fixture in FIXTURES}
+        result.append(replace(raw, vt_time=time, vt_pad=pads))
+    return result
+
+
+@pytest.fixture(scope="module")
+def raws():
+    return with_waveforms(raw_corners())
+
+
+@pytest.fixture(scope="module")
+def tables(raws):
+    return extract.waveform_tables(raws, FIXTURES)
+
+
+# ---- V-t tables ----------------------------------------------------------------
+
+def test_each_column_holds_its_raw_waveform(raws, tables):
+    for edge in ("rising", "falling"):
+        for fixture, table in zip(FIXTURES, tables[edge]):
+            assert table.time[0] == 0 and table.time[-1] == pytest.approx(WINDOW, abs=1e-18)
+            assert len(table.time) <= extract.VT_ROW_LIMIT
+            for raw in raws:
+                error = extract.waveform_error(table, raw, raw.corner.column, edge,
+                                               fixture.name)
+                assert error < extract.VT_STOP
+
+
+def test_columns_between_rows_against_the_closed_form(raws, tables):
+    # Midpoints of the rows are where linear interpolation is worst
+    for edge in ("rising", "falling"):
+        for fixture, table in zip(FIXTURES, tables[edge]):
+            middles = 0.5 * (table.time[1:] + table.time[:-1])
+            for raw in raws:
+                played = np.interp(middles, table.time, table.column(raw.corner.column))
+                exact = closed_form(raw.corner, edge, fixture.name, middles)
+                assert np.max(np.abs(played - exact)) < extract.VT_STOP + 0.05e-3
+
+
+def test_rows_follow_the_slowest_and_fastest_corner(tables):
+    # The ss edge is the slowest; its rows must reach past the tt edge's end
+    rising = tables["rising"][0]
+    late = rising.time[(rising.time > 0.4e-9) & (rising.time < 2e-9)]
+    early = rising.time[rising.time < 0.1e-9]
+    assert late.size >= 5 and early.size >= 3
+
+
+def test_fixture_voltages_by_column(tables):
+    ground, rail = tables["rising"]
+    assert (ground.v_fixture, ground.v_fixture_min, ground.v_fixture_max) == (0, 0, 0)
+    assert (rail.v_fixture, rail.v_fixture_min, rail.v_fixture_max) == (1.8, 1.62, 1.98)
+    assert ground.r_fixture == rail.r_fixture == 50
+
+
+def test_table_beyond_its_row_limit_names_the_table(raws):
+    def buzzing(corner, edge, fixture, time):
+        return closed_form(corner, edge, fixture, time) + 0.02 * np.sin(2 * np.pi * time / 40e-12)
+
+    with pytest.raises(FrivetError, match=r"\[Rising Waveform\] fixture_gnd_50: .* mV error "
+                                          r"reached with 1000 rows"):
+        extract.waveform_tables(with_waveforms(raws, buzzing), FIXTURES)
+
+
+def test_missing_waveform_names_the_corner(raws):
+    broken = list(raws)
+    pads = dict(broken[1].vt_pad)
+    del pads[("falling", "fixture_vcc_50")]
+    broken[1] = replace(broken[1], vt_pad=pads, folder="runs/ss")
+    with pytest.raises(FrivetError, match=r"\[Falling Waveform\] fixture_vcc_50: corner ss "
+                                          r"has no waveform \(runs/ss\)"):
+        extract.waveform_tables(broken, FIXTURES)
+
+
+def test_missing_run_names_the_corner(raws):
+    broken = list(raws)
+    broken[2] = replace(broken[2], vt_time=None)
+    with pytest.raises(FrivetError, match="corner ff has no V-t run"):
+        extract.waveform_tables(broken, FIXTURES)
+
+
+# ---- [Ramp] --------------------------------------------------------------------
+
+def test_ramp_rate_by_hand():
+    # 0 V until 100 ps, 1 V at 600 ps: 20 % at 200 ps, 80 % at 500 ps
+    time = np.array([-125e-12, 100e-12, 600e-12, 12e-9])
+    dv, dt = extract.ramp_rate(time, np.array([0.0, 0.0, 1.0, 1.0]), "hand")
+    assert dv == pytest.approx(0.6) and dt == pytest.approx(300e-12, rel=1e-12)
+
+    # Falling from 1.5 V to 0.3 V between 50 and 250 ps: 80 % of the swing
+    # (0.54 V) at 210 ps, 20 % (1.26 V) at 90 ps
+    time = np.array([0.0, 50e-12, 250e-12, 5e-9])
+    dv, dt = extract.ramp_rate(time, np.array([1.5, 1.5, 0.3, 0.3]), "hand")
+    assert dv == pytest.approx(0.72) and dt == pytest.approx(120e-12, rel=1e-12)
+
+
+def test_ramp_rate_takes_the_last_crossing_after_a_ring():
+    # Rises through 80 % at 400 ps, rings back under it, crosses again at 700 ps
+    time = np.array([0.0, 100e-12, 400e-12, 500e-12, 600e-12, 700e-12, 2e-9])
+    voltage = np.array([0.0, 0.0, 0.8, 1.0, 0.7, 0.8, 1.0])
+    _, dt = extract.ramp_rate(time, voltage, "ring")
+    assert dt == pytest.approx(700e-12 - 175e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("voltage, message", [
+    (np.array([0.5, 0.5, 0.5]), "does not swing"),
+    (np.array([0.0, np.nan, 1.0]), "NaN"),
+    (np.array([0.0, 1.0]), "waveform missing")])
+def test_ramp_rate_garbled(voltage, message):
+    with pytest.raises(FrivetError, match=message):
+        extract.ramp_rate(np.array([0.0, 1e-10, 2e-10]), voltage, "bad")
+
+
+def test_ramp_takes_rising_to_ground_and_falling_to_the_rail(raws):
+    ramp = extract.ramp(raws, FIXTURES)
+    for raw in raws:
+        column = raw.corner.column
+        rising = extract.ramp_rate(raw.vt_time, raw.vt_pad[("rising", "fixture_gnd_50")], "r")
+        falling = extract.ramp_rate(raw.vt_time, raw.vt_pad[("falling", "fixture_vcc_50")], "f")
+        assert getattr(ramp.dv_rise, column) == pytest.approx(rising[0], rel=1e-5)
+        assert getattr(ramp.dt_rise, column) == pytest.approx(rising[1], rel=1e-5)
+        assert getattr(ramp.dv_fall, column) == pytest.approx(falling[0], rel=1e-5)
+        assert getattr(ramp.dt_fall, column) == pytest.approx(falling[1], rel=1e-5)
+    assert ramp.r_load == 50
+    assert ramp.dt_rise.min > ramp.dt_rise.typ > ramp.dt_rise.max
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ramp_fixtures_in_either_order(order):
+    ground, rail = extract.ramp_fixtures(FIXTURES[::order])
+    assert (ground.name, rail.name) == ("fixture_gnd_50", "fixture_vcc_50")
+
+
+def test_ramp_fixtures_of_two_resistances_are_refused():
+    other = Load("fixture_vcc_75", "fixture", "pad",
+                 (Element("R", ("pad", "ref"), 75.0), Element("V", ("ref", "gnd"), rail=1.0)))
+    with pytest.raises(FrivetError, match="differ in resistance"):
+        extract.ramp_fixtures([FIXTURES[0], other])
+
+
+def test_ramp_without_a_ground_fixture_is_refused():
+    half = Load("fixture_mid_50", "fixture", "pad",
+                (Element("R", ("pad", "ref"), 50.0), Element("V", ("ref", "gnd"), rail=0.5)))
+    with pytest.raises(FrivetError, match="one fixture to ground and one to the rail"):
+        extract.ramp_fixtures([half, FIXTURES[1]])
+
+
+# ---- Fixture terms -------------------------------------------------------------
+
+def test_fixture_terms():
+    assert FIXTURES[0].fixture_terms() == (50.0, 0.0, 0.0)
+    assert FIXTURES[1].fixture_terms() == (50.0, 1.0, 0.0)
+    reversed_source = Load("f", "fixture", "pad", (Element("R", ("pad", "ref"), 50.0),
+                                                    Element("V", ("gnd", "ref"), 0.7)))
+    assert reversed_source.fixture_terms() == (50.0, 0.0, -0.7)
+
+
+def test_fixture_with_a_capacitor_is_refused():
+    loaded = Load("f", "fixture", "pad", (Element("R", ("pad", "gnd"), 50.0),
+                                          Element("C", ("pad", "gnd"), 1e-12)))
+    with pytest.raises(FrivetError, match="one resistor from the pad"):
+        loaded.fixture_terms()
