@@ -230,3 +230,18 @@ def test_sources_refuse_nan():
     solved.kd[7] = np.nan
     with pytest.raises(FrivetError, match="NaN"):
         playback.coefficient_sources("x", solved, 125e-12)
+
+
+def test_table_reads_off_the_rows_in_the_last_interval_and_beyond():
+    # Three rows, columns that all differ; read between rows, in the last
+    # interval and past the end along the last segment
+    table = IVTable(np.array([-1.0, 0.5, 2.0]), np.array([-0.02, 0.001, 0.03]),
+                    np.array([-0.01, 0.002, 0.02]), np.array([-0.03, 0.004, 0.05]))
+    at = np.array([-0.4, 1.4, 2.6])
+    for column, (first, middle, last) in (("typ", (-0.02, 0.001, 0.03)),
+                                          ("min", (-0.01, 0.002, 0.02)),
+                                          ("max", (-0.03, 0.004, 0.05))):
+        read = switching.table_at(table, column, at)
+        assert read[0] == pytest.approx(first + (middle - first) * 0.6 / 1.5)
+        assert read[1] == pytest.approx(middle + (last - middle) * 0.9 / 1.5)
+        assert read[2] == pytest.approx(last + (last - middle) * 0.6 / 1.5)

@@ -212,3 +212,27 @@ def test_fixture_with_a_capacitor_is_refused():
                                           Element("C", ("pad", "gnd"), 1e-12)))
     with pytest.raises(FrivetError, match="one resistor from the pad"):
         loaded.fixture_terms()
+
+
+@pytest.mark.parametrize("offset, passes", [(0.49e-3, True), (0.51e-3, False)])
+def test_vt_stop_just_past(raws, offset, passes):
+    # Raw points on the 1 ps candidates at 5.000 and 5.001 ns, and two between
+    # them, one lifted and one lowered by the offset. No chord over the settled
+    # level can come within the stop of both once the offset passes it.
+    shaped = []
+    for raw in raws:
+        if raw.corner.name == "ss":
+            time = raw.vt_time[(raw.vt_time < 4.998e-9) | (raw.vt_time > 5.003e-9)]
+            time = np.sort(np.concatenate((time, [5.000e-9, 5.0003e-9, 5.0007e-9,
+                                                  5.001e-9])))
+            pads = {key: closed_form(raw.corner, *key, time) for key in raw.vt_pad}
+            pads[("rising", "fixture_gnd_50")][time == 5.0003e-9] += offset
+            pads[("rising", "fixture_gnd_50")][time == 5.0007e-9] -= offset
+            raw = replace(raw, vt_time=time, vt_pad=pads)
+        shaped.append(raw)
+    if passes:
+        extract.waveform_tables(shaped, FIXTURES)
+    else:
+        with pytest.raises(FrivetError, match=r"\[Rising Waveform\] fixture_gnd_50: 0.5\d\d mV "
+                                              r"error between neighbouring grid points"):
+            extract.waveform_tables(shaped, FIXTURES)

@@ -73,10 +73,10 @@ def write(parsed, raws, out, figures):
               "sweep.", "",
               "| Table | typ | min | max |", "|---|---|---|---|"]
     for title, errors in figures["tables"].items():
-        lines.append(f"| {title} | " + " | ".join(f"{errors[c] * 1e3:.3f}" for c in COLUMNS)
+        lines.append(f"| {title} | " + " | ".join(f"{errors[c] * 1e3:.4f}" for c in COLUMNS)
                      + " |")
     lines.append("| clamps replayed together | "
-                 + " | ".join(f"{figures['replay'][c] * 1e3:.3f}" for c in COLUMNS) + " |")
+                 + " | ".join(f"{figures['replay'][c] * 1e3:.4f}" for c in COLUMNS) + " |")
 
     lines += ["", "Each driven state played back (pull table and both clamps) against its own "
               "sweep gives the errors below, in mV at the pad voltage named. The model is "
@@ -84,7 +84,7 @@ def write(parsed, raws, out, figures):
               "| State | typ | min | max |", "|---|---|---|---|"]
     for state in ("drive_low", "drive_high"):
         cells = [figures["driven"][(c, state)] for c in COLUMNS]
-        lines.append(f"| {state} | " + " | ".join(f"{error * 1e3:.3f} at {at:.3f} V"
+        lines.append(f"| {state} | " + " | ".join(f"{error * 1e3:.4f} at {at:.3f} V"
                                                    for error, at in cells) + " |")
 
     lines += ["", "## 3. V-t tables and [Ramp]", "",
@@ -95,7 +95,7 @@ def write(parsed, raws, out, figures):
     for (edge, name), errors in figures["waveforms"].items():
         waveform = getattr(model, edge)[fixture_names.index(name)]
         lines.append(f"| [{edge.title()} Waveform] {name} | {len(waveform.time)} | "
-                     + " | ".join(f"{errors[c] * 1e3:.3f}" for c in COLUMNS) + " |")
+                     + " | ".join(f"{errors[c] * 1e3:.4f}" for c in COLUMNS) + " |")
     ramp = model.ramp
     lines += ["", f"[Ramp] was taken into R_load = {ramp.r_load:g} ohm. Its rates are "
               "listed below as 20 % to 80 % of the swing over its time.", "",
