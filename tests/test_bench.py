@@ -13,6 +13,7 @@ from conftest import CASES, require_ngspice
 START, STOP = -2.34, 4.32
 POINTS      = 1333
 FIXTURES, _ = loads.load()
+BUFFER      = pinmap.load(CASES / "drv18.pinmap.json")
 SAMPLE      = CASES / "models" / "drv18.ibs"
 
 
@@ -62,12 +63,12 @@ def write_vt(folder, time=None, settle=0.0, skew=0.0, count=None):
         time = np.concatenate((np.arange(0, 121e-12, 5e-12),
                                np.linspace(bench.EDGE_ZERO, stop, 2401)))
     columns = vt_columns(time, settle, skew)[:count]
-    names = ["time"] + [f"v{k}" for k in range(len(columns))]
+    names = ["time"] + bench.vt_vectors(BUFFER, FIXTURES)[:len(columns)]
     write_table(folder / "vt.txt", names, np.column_stack([time, *columns]))
 
 
 def read(folder):
-    return bench.read_corner(folder, corners.load()[0], 1.8, START, STOP, FIXTURES)
+    return bench.read_corner(folder, corners.load()[0], 1.8, START, STOP, BUFFER, FIXTURES)
 
 
 def test_complete_run_is_read(tmp_path):
@@ -184,11 +185,11 @@ def test_admittance_bias_just_inside_passes(tmp_path):
 
 # ---- V-t runs ------------------------------------------------------------------
 
-def test_vt_runs_are_read_from_the_input_crossing(tmp_path):
+def test_vt_runs_are_read_from_the_start_of_the_input_ramp(tmp_path):
     raw = read(fake_run(tmp_path))
     assert sorted(raw.vt_pad) == sorted(bench.vt_copies(FIXTURES))
-    assert raw.vt_time[0] == pytest.approx(-bench.EDGE_ZERO, abs=1e-18)
-    assert raw.vt_time[-1] == pytest.approx(bench.EDGE_WINDOW, abs=1e-18)
+    assert raw.vt_time[0] == pytest.approx(-bench.EDGE_START, abs=1e-18)
+    assert raw.vt_time[-1] == pytest.approx(bench.EDGE_WINDOW + 25e-12, abs=1e-18)
     rising = raw.vt_pad[("rising", "fixture_gnd_50")]
     assert rising[0] == pytest.approx(0.2) and rising[-1] == pytest.approx(1.4, abs=1e-6)
 
@@ -203,6 +204,18 @@ def test_vt_settle_limit(tmp_path, settle, passes):
     else:
         with pytest.raises(FrivetError, match=f"{tmp_path}.*not settled"):
             read(tmp_path)
+
+
+def test_vt_columns_out_of_order_fail(tmp_path):
+    fake_run(tmp_path)
+    lines = (tmp_path / "vt.txt").read_text().splitlines()
+    names = lines[0].split()
+    names[2], names[4] = names[4], names[2]
+    lines[0] = " ".join(f"{name:>16}" for name in names)
+    (tmp_path / "vt.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(FrivetError, match=r"header holds v\(pad_rising_fixture_vcc_50\) "
+                                          r"where v\(pad_rising_fixture_gnd_50\) belongs"):
+        read(tmp_path)
 
 
 def test_vt_missing_vector_fails(tmp_path):

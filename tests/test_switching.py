@@ -59,17 +59,11 @@ def test_coefficients_by_hand():
     assert solved.kd[k] == pytest.approx(0.535833, rel=1e-5)
 
 
-def test_hold_is_the_static_solution_of_the_first_row():
-    # At 0 ps without C dv/dt the pads are at 0.3 V and 1.0 V:
-    #   row 1: -0.025 Ku + 0.0075 Kd = -0.006
-    #   row 2: -0.0133333 Ku + 0.025 Kd = 0.016
-    #   det = -0.000625 + 0.0001 = -0.000525
-    #   Ku = (-0.00015 - 0.00012) / -0.000525 = 0.514286
-    #   Kd = (-0.0004 - 0.00008) / -0.000525 = 0.914286
-    solved = switching.solve(linear_model(), "typ", "rising")
-    assert solved.hold[0] == pytest.approx(0.514286, rel=1e-5)
-    assert solved.hold[1] == pytest.approx(0.914286, rel=1e-5)
-    assert solved.ku[0] != pytest.approx(solved.hold[0], rel=1e-3)
+@pytest.mark.parametrize("edge, hold", [("rising", (0.0, 1.0)), ("falling", (1.0, 0.0))])
+def test_hold_is_the_driven_state_before_the_edge(edge, hold):
+    first, second = linear_model().rising
+    model = replace(linear_model(), falling=[first, second])
+    assert switching.solve(model, "typ", edge).hold == hold
 
 
 def test_c_comp_override_moves_the_coefficients_by_its_current():
@@ -210,14 +204,14 @@ def test_tables_sharing_no_window_are_refused():
 
 # ---- PWL sources ---------------------------------------------------------------
 
-def test_sources_hold_the_static_solution_before_the_edge():
+def test_sources_hold_the_driven_state_before_the_edge():
     solved = switching.solve(linear_model(), "typ", "rising")
-    lines = playback.coefficient_sources("rising_c100", solved, 125e-12)
+    lines = playback.coefficient_sources("rising_c100", solved, 100e-12)
     assert lines[0] == "Vku_rising_c100 ku_rising_c100 0 PWL("
     first = lines[1].split()[1:]
-    assert float(first[0]) == pytest.approx(124e-12, abs=1e-21)
-    assert float(first[1]) == pytest.approx(solved.hold[0], rel=1e-8)
-    assert float(first[2]) == pytest.approx(125e-12, abs=1e-21)
+    assert float(first[0]) == pytest.approx(99e-12, abs=1e-21)
+    assert float(first[1]) == 0.0
+    assert float(first[2]) == pytest.approx(100e-12, abs=1e-21)
     assert float(first[3]) == pytest.approx(solved.ku[0], rel=1e-8)
     kd = lines.index("Vkd_rising_c100 kd_rising_c100 0 PWL(")
     assert lines[kd - 1].endswith(")") and lines[-1].endswith(")")
@@ -229,7 +223,7 @@ def test_sources_refuse_nan():
     solved = switching.solve(linear_model(), "typ", "rising")
     solved.kd[7] = np.nan
     with pytest.raises(FrivetError, match="NaN"):
-        playback.coefficient_sources("x", solved, 125e-12)
+        playback.coefficient_sources("x", solved, 100e-12)
 
 
 def test_table_reads_off_the_rows_in_the_last_interval_and_beyond():

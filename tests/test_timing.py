@@ -148,8 +148,8 @@ def test_model_short_of_a_threshold_fails():
 
 
 def test_model_moving_against_the_edge_fails():
-    with pytest.raises(FrivetError, match=r"shunt_3p rise edge: the model run never "
-                                          r"crosses the 20 %"):
+    with pytest.raises(FrivetError, match=r"shunt_3p rise edge: the model run moves against "
+                                          r"the transistor run; the model's Polarity"):
         timing.time_edge("shunt_3p", "shunt_c", "rise", edge_waveform(RISE),
                          edge_waveform(FALL), RAIL)
 

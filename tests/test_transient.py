@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from frivet import FrivetError, compare, corners, ibis, loads, pinmap, timing, transient
-from frivet.bench import EDGE_WINDOW, EDGE_ZERO, run_ngspice
+from frivet.bench import EDGE_START, EDGE_WINDOW, EDGE_ZERO, run_ngspice
 from conftest import CASES, require_ngspice
 
 SAMPLE = CASES / "models" / "drv18.ibs"
@@ -91,7 +91,8 @@ def test_coefficients_follow_the_scaled_c_comp():
     solved = transient.coefficient_set(model, "typ")
     half, full = solved[("rising", 0.5)], solved[("rising", 1.0)]
     assert not np.allclose(half.ku, full.ku)
-    assert half.hold == pytest.approx(full.hold)
+    assert half.hold == full.hold == (0.0, 1.0)
+    assert solved[("falling", 2.0)].hold == (1.0, 0.0)
 
 
 # ---- Reading -------------------------------------------------------------------
@@ -102,19 +103,29 @@ def waves_file(folder, runs, time, settle=0.0, with_inputs=True):
         if with_inputs:
             columns.append(1.8 * np.clip((time - EDGE_ZERO) / 50e-12 + 0.5, 0, 1))
         columns.append(0.9 + settle * time / time[-1])
-    names = ["time"] + [f"v{k}" for k in range(len(columns) - 1)]
+    names = ["time"] + transient.wave_vectors(runs, with_inputs)
     lines = [" ".join(names)] + [" ".join(f"{v:.9e}" for v in row)
                                  for row in np.column_stack(columns)]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "waves.txt").write_text("\n".join(lines) + "\n")
 
 
-def test_waves_are_read_from_the_input_crossing(tmp_path):
-    runs = {("a", "rise"): transient.Run("a", "pa"), ("b", "fall"): transient.Run("b", "pb")}
+def test_waves_are_read_from_their_own_time_zero(tmp_path):
+    runs = {("a", "rise"): transient.Run("a", "pa", input="ia"),
+            ("b", "fall"): transient.Run("b", "pb", EDGE_START, input="ib")}
     time = np.linspace(0, EDGE_ZERO + EDGE_WINDOW, 3001)
     waves_file(tmp_path, runs, time)
     waves = transient.read_waves(tmp_path, runs, with_inputs=True)
-    assert waves[("b", "fall")][0][0] == pytest.approx(-EDGE_ZERO)
+    assert waves[("a", "rise")][0][0] == pytest.approx(-EDGE_ZERO, abs=1e-18)
+    assert waves[("b", "fall")][0][0] == pytest.approx(-EDGE_START, abs=1e-18)
+
+
+def test_wave_columns_out_of_order_fail(tmp_path):
+    runs = {("a", "rise"): transient.Run("a", "pa"), ("b", "fall"): transient.Run("b", "pb")}
+    time = np.linspace(0, EDGE_ZERO + EDGE_WINDOW, 301)
+    waves_file(tmp_path, dict(reversed(list(runs.items()))), time, with_inputs=False)
+    with pytest.raises(FrivetError, match=r"header holds v\(pb\) where v\(pa\) belongs"):
+        transient.read_waves(tmp_path, runs, with_inputs=False)
 
 
 def test_unsettled_wave_fails_naming_the_run(tmp_path):
@@ -133,7 +144,8 @@ def test_short_run_fails(tmp_path):
 
 
 def test_missing_wave_fails(tmp_path):
-    runs = {("a", "rise"): transient.Run("a", "pa"), ("b", "fall"): transient.Run("b", "pb")}
+    runs = {("a", "rise"): transient.Run("a", "pa", input="ia"),
+            ("b", "fall"): transient.Run("b", "pb", input="ib")}
     waves_file(tmp_path, {("a", "rise"): runs[("a", "rise")]},
                np.linspace(0, EDGE_ZERO + EDGE_WINDOW, 301))
     with pytest.raises(FrivetError, match="3 columns in the header, expected 5"):

@@ -26,8 +26,9 @@ OPTIONS       = ".option reltol=1e-5 abstol=1e-14 gmin=1e-15"
 BIAS_MATCH    = 1e-6
 DONE_MARK     = "frivet corner deck done"
 
-# Input edge of every switching run: a linear ramp of the data input, time
-# zero at its 50 % crossing
+# Input edge of every switching run: a linear ramp of the data input. Crossing
+# times count from its 50 % crossing (EDGE_ZERO), and V-t tables from its start
+# (EDGE_START), where every pad of drv18 still rests (design review R1).
 EDGE_START    = 100e-12
 EDGE_RAMP     = 50e-12
 EDGE_ZERO     = EDGE_START + EDGE_RAMP / 2
@@ -112,8 +113,11 @@ def run_ngspice(folder, deck_text, outputs, done_mark=None, deck_name="deck.spic
     return log
 
 
-def read_wrdata(path, columns):
-    """Numeric table written by wrdata with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, columns, names=None):
+    """Numeric table written by wrdata with wr_singlescale and wr_vecnames.
+
+    names, where given, are the vectors the header must hold after the scale.
+    """
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -125,6 +129,12 @@ def read_wrdata(path, columns):
     header = lines[0].split()
     if len(header) != columns:
         raise FrivetError(f"{path}: {len(header)} columns in the header, expected {columns}")
+    if names is not None:
+        wrong = [(found, wanted) for found, wanted in zip(header[1:], names)
+                 if found.lower() != wanted.lower()]
+        if wrong or len(names) != columns - 1:
+            found, wanted = wrong[0] if wrong else (len(header) - 1, len(names))
+            raise FrivetError(f"{path}: the header holds {found} where {wanted} belongs")
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -214,8 +224,7 @@ def corner_deck(pinmap, netlist, corner, corners, fixtures):
         f"wrdata ac{k}.txt i(vm_hiz)"
         for k, bias in enumerate(ac_biases(rail)))
 
-    vectors = " ".join(f"v({input_net(pinmap, name)}) v({pad})"
-                       for name, pad in vt_copies(fixtures).values())
+    vectors = " ".join(vt_vectors(pinmap, fixtures))
     template = Template((DECKS / "corner.spice").read_text())
     return template.substitute(
         CELL=pinmap.cell, CORNER=corner.name, PDK_ROOT=pdk_root(), PROCESS=corner.process,
@@ -229,6 +238,12 @@ def vt_copies(fixtures):
     """Instance name and pad net of each V-t copy, by edge and fixture."""
     return {(edge, fixture.name): (f"{edge}_{fixture.name}", f"pad_{edge}_{fixture.name}")
             for edge in EDGES for fixture in fixtures}
+
+
+def vt_vectors(pinmap, fixtures):
+    """Vectors of vt.txt after the time: the input and the pad of each copy."""
+    return [vector for name, pad in vt_copies(fixtures).values()
+            for vector in (f"v({input_net(pinmap, name)})", f"v({pad})")]
 
 
 def vt_deck(pinmap, netlist, corner, fixtures):
@@ -268,15 +283,15 @@ def edge_zero(time, voltage, where):
                  * (time[k] - time[k - 1]))
 
 
-def read_vt(folder, fixtures):
-    """Pad waveforms of the V-t runs, time zero at the input's 50 % crossing.
+def read_vt(folder, pinmap, fixtures):
+    """Pad waveforms of the V-t runs, time zero at the start of the input ramp.
 
     Each copy's input crossing is read back and must lie where the stimulus
     puts it, and every pad waveform must have settled in its last nanosecond.
     """
     folder = Path(folder)
     copies = vt_copies(fixtures)
-    data = read_wrdata(folder / "vt.txt", 1 + 2 * len(copies))
+    data = read_wrdata(folder / "vt.txt", 1 + 2 * len(copies), vt_vectors(pinmap, fixtures))
     time = data[:, 0]
     stop = EDGE_ZERO + EDGE_WINDOW
     if np.any(np.diff(time) <= 0):
@@ -294,10 +309,10 @@ def read_vt(folder, fixtures):
                               f"planned {EDGE_ZERO:.6g} s")
         pads[key] = data[:, 2 + 2 * k]
         check_settled(time, pads[key], where)
-    return time - EDGE_ZERO, pads
+    return time - EDGE_START, pads
 
 
-def read_corner(folder, corner, rail, start, stop, fixtures):
+def read_corner(folder, corner, rail, start, stop, pinmap, fixtures):
     folder = Path(folder)
     iv = read_wrdata(folder / "iv.txt", 4)
 
@@ -326,7 +341,7 @@ def read_corner(folder, corner, rail, start, stop, fixtures):
         currents.append(ac[:, 1] + 1j * ac[:, 2])
 
     ramp = read_wrdata(folder / "ramp.txt", 3)
-    vt_time, vt_pad = read_vt(folder, fixtures)
+    vt_time, vt_pad = read_vt(folder, pinmap, fixtures)
 
     return RawCorner(corner=corner, rail=rail, pad_voltage=grid,
                      i_low=iv[:, 1], i_high=iv[:, 2], i_hiz=iv[:, 3],
@@ -347,7 +362,7 @@ def run_corner(pinmap, netlist, corner, corners, fixtures, folder):
 
     rail = corner.rail(pinmap.supply_class)
     start, stop = sweep_range(corners, pinmap.supply_class)
-    raw = read_corner(folder, corner, rail, start, stop, fixtures)
+    raw = read_corner(folder, corner, rail, start, stop, pinmap, fixtures)
     return raw, time.monotonic() - started
 
 

@@ -41,12 +41,13 @@ def notes(fits, raws, name):
         "rail draws, less the 3-stated DC current, must agree within 5%.",
         "",
         "The V-t tables are transients of the buffer into each fixture, its data input "
-        "ramped linearly in 50 ps with the enable asserted, time zero at the input's 50% "
-        "crossing, 1 ps maximum step. The three columns share their time rows, and each "
-        "column holds its own waveform within 0.5 mV. An IBIS simulator derives the "
-        "switching coefficients from the two tables of an edge with C_comp compensated, "
-        "as this file's check does. The ramp rates are taken from the rising edge into "
-        "the fixture to ground and the falling edge into the fixture to the rail.",
+        "ramped linearly in 50 ps with the enable asserted, time zero at the start of the "
+        "ramp, 25 ps before its 50% crossing, 1 ps maximum step. The three columns share "
+        "their time rows, and each column holds its own waveform within 0.5 mV. The "
+        "switching coefficients follow from the two tables of each edge with C_comp "
+        "compensated, as an IBIS simulator derives them. The ramp rates are taken from "
+        "the rising edge into the fixture to ground and the falling edge into the "
+        "fixture to the rail.",
         "",
     ]
     for fit, raw in zip(fits, raws):

@@ -62,9 +62,9 @@ def model_subckt(model, column, c_scale=1.0):
 def coefficient_sources(name, coefficients, zero):
     """Ku and Kd of one edge as PWL sources on nodes ku_NAME and kd_NAME.
 
-    Each table starts at time zero of the stimulus. One grid step before it
-    the source holds the static solution of the first row, and after its end
-    the last value.
+    Each table starts at the start of the stimulus, zero. Until one grid
+    step before it the source holds the driven state before the edge, and
+    after its end the last value.
     """
     lines = []
     step = coefficients.time[1] - coefficients.time[0] if len(coefficients.time) > 1 else 0

@@ -26,6 +26,6 @@ class RawCorner:
     ramp_time:    np.ndarray     # charge check, s
     ramp_voltage: np.ndarray     # V
     ramp_current: np.ndarray     # A
-    vt_time:      np.ndarray | None = None     # V-t runs, s from the input's 50 % crossing
+    vt_time:      np.ndarray | None = None     # V-t runs, s from the input ramp's start
     vt_pad:       dict = field(default_factory=dict)  # (edge, fixture) to pad voltage, V
     folder:       str = ""                     # run folder, for messages

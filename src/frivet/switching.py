@@ -18,8 +18,8 @@ DETERMINANT_SHARE = 1e-3      # least |det| over the larger diagonal product
 class Coefficients:
     """Ku and Kd of one edge and column on the 1 ps grid, time from the input edge.
 
-    hold is the static solution at the first row (no C_comp current), which
-    the model holds before its edge.
+    hold is the driven state before the edge, (0, 1) for a rising edge and
+    (1, 0) for a falling one, which the model holds until its table starts.
     """
     time:        np.ndarray
     ku:          np.ndarray
@@ -96,10 +96,9 @@ def solve(model, column, edge, c_comp=None):
     fixtures replays the table whatever C_comp is. c_comp overrides the
     file's value of the column.
 
-    The first row of a table lies at the input's 50 % crossing, where the pad
-    already moves, pushed through the pre-driver by the input ramp. A model
-    held at the first row's Ku and Kd would carry their C_comp current as a
-    static offset, so the hold values are solved without it.
+    Before the edge the model holds the driven state, as an IBIS simulator
+    does, so a first row that is off the rest level of the I-V tables shows
+    in the fixture replay.
     """
     where = f"[Model] {model.name} {edge} {column}"
     if model.pullup is None or model.pulldown is None:
@@ -125,17 +124,16 @@ def solve(model, column, edge, c_comp=None):
             raise FrivetError(f"{name}: R_fixture {waveform.r_fixture}")
         v = on_grid(waveform, column, grid, name)
         fixture = waveform.fixture_voltage(column)
-        static = ((fixture - v) / waveform.r_fixture
-                  - table_at(model.power_clamp, column, vcc - v)
-                  - table_at(model.gnd_clamp, column, v))
+        right = ((fixture - v) / waveform.r_fixture
+                 - table_at(model.power_clamp, column, vcc - v)
+                 - table_at(model.gnd_clamp, column, v)
+                 - capacitance * slope(v, GRID_STEP))
         rows.append((table_at(model.pullup, column, vcc - v),
-                     table_at(model.pulldown, column, v),
-                     static - capacitance * slope(v, GRID_STEP), static[0]))
-    (a, b, r1, s1), (c, d, r2, s2) = rows
+                     table_at(model.pulldown, column, v), right))
+    (a, b, r1), (c, d, r2) = rows
 
     determinant, share = check_determinant(a, b, c, d, grid, where)
     ku = (r1 * d - b * r2) / determinant
     kd = (a * r2 - r1 * c) / determinant
-    hold = (float((s1 * d[0] - b[0] * s2) / determinant[0]),
-            float((a[0] * s2 - s1 * c[0]) / determinant[0]))
+    hold = (0.0, 1.0) if edge == "rising" else (1.0, 0.0)
     return Coefficients(grid, ku, kd, float(share.min()), hold)

@@ -126,6 +126,11 @@ def time_edge(load, load_class, edge, transistor, model, rail):
         raise FrivetError(f"{name}: the transistor pad moves {swing:+.4g} V on a {edge} "
                           f"edge, check the stimulus and the pad polarity")
 
+    # A model edge against the transistor's names the likely cause
+    if (model[1][-1] - model[1][0]) * swing < 0:
+        raise FrivetError(f"{name}: the model run moves against the transistor run; the "
+                          "model's Polarity keyword and the pin map disagree")
+
     crossings = []
     for share in THRESHOLDS:
         level = before + share * swing

@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from frivet import FrivetError, playback, report, switching, timing
-from frivet.bench import (EDGE_MATCH, EDGE_WINDOW, EDGE_ZERO, OPTIONS, VT_STEP, edge_zero,
-                          input_net, read_wrdata, run_ngspice, switching_lines)
+from frivet.bench import (EDGE_MATCH, EDGE_START, EDGE_WINDOW, EDGE_ZERO, OPTIONS, VT_STEP,
+                          edge_zero, input_net, read_wrdata, run_ngspice, switching_lines)
 from frivet.raw import EDGES
 
 DONE_MARK     = "frivet transient comparison done"
@@ -22,9 +22,12 @@ CLASSES       = ("series_r", "shunt_c", "pull_rail")
 
 @dataclass
 class Run:
-    """One waveform of a run: its name in the deck and the node it observes."""
-    name: str
-    node: str
+    """One waveform of a run: its name in the deck, the node it observes and
+    the deck time that becomes its time zero."""
+    name:  str
+    node:  str
+    zero:  float = EDGE_ZERO
+    input: str = ""
 
 
 @dataclass
@@ -69,7 +72,7 @@ def case_name(load, input_edge):
 # ---- Decks ---------------------------------------------------------------------
 
 def control(vectors, output):
-    probes = " ".join(f"v({vector})" for vector in vectors)
+    probes = " ".join(vectors)
     return "\n".join([".control", "set num_threads=1", "set wr_singlescale",
                       "set wr_vecnames", "option numdgt=9",
                       f"tran {VT_STEP:g} {EDGE_ZERO + EDGE_WINDOW:g} 0 {VT_STEP:g}",
@@ -81,7 +84,7 @@ def transistor_deck(pinmap, loads, setting):
     lines = [f"* frivet transient comparison, transistors, {pinmap.cell} "
              f"{setting.corner.name}", setting.header, f".include {setting.netlist}",
              OPTIONS, "", f"Vrail rail 0 {setting.rail:g}"]
-    runs, vectors = {}, []
+    runs = {}
     for load in loads:
         for input_edge in INPUT_EDGES:
             name = case_name(load, input_edge)
@@ -91,9 +94,8 @@ def transistor_deck(pinmap, loads, setting):
                       *switching_lines(pinmap, before, after, setting.rail, name, pad),
                       *load.spice(name, pad, setting.rail)]
             key = (load.name, transistor_edge(pinmap, input_edge))
-            runs[key] = Run(name, load.observed_net(name, pad))
-            vectors += [input_net(pinmap, name), runs[key].node]
-    return "\n".join(lines) + "\n" + control(vectors, "waves.txt"), runs
+            runs[key] = Run(name, load.observed_net(name, pad), input=input_net(pinmap, name))
+    return "\n".join(lines) + "\n" + control(wave_vectors(runs, True), "waves.txt"), runs
 
 
 def model_deck(pinmap, model, loads, setting, coefficients):
@@ -105,9 +107,9 @@ def model_deck(pinmap, model, loads, setting, coefficients):
     # Switching coefficients
     for (edge, c_scale), solved in coefficients.items():
         lines += ["", *playback.coefficient_sources(source_name(edge, c_scale), solved,
-                                                    EDGE_ZERO)]
+                                                    EDGE_START)]
 
-    runs, vectors = {}, []
+    runs = {}
     subckt = playback.subckt_name(model.name, column)
     for load in loads:
         for input_edge in INPUT_EDGES:
@@ -119,7 +121,6 @@ def model_deck(pinmap, model, loads, setting, coefficients):
                       *load.spice(name, pad, setting.rail)]
             key = (load.name, transistor_edge(pinmap, input_edge))
             runs[key] = Run(name, load.observed_net(name, pad))
-            vectors.append(runs[key].node)
 
     for edge in EDGES:
         for number, waveform in enumerate(getattr(model, edge), 1):
@@ -132,9 +133,8 @@ def model_deck(pinmap, model, loads, setting, coefficients):
                           f"{playback.subckt_name(model.name, column, c_scale)}",
                           f"R{name} {pad} ref_{name} {waveform.r_fixture:.9g}",
                           f"V{name} ref_{name} 0 {waveform.fixture_voltage(column):.9g}"]
-                runs[(edge, number, c_scale)] = Run(name, pad)
-                vectors.append(pad)
-    return "\n".join(lines) + "\n" + control(vectors, "waves.txt"), runs
+                runs[(edge, number, c_scale)] = Run(name, pad, EDGE_START)
+    return "\n".join(lines) + "\n" + control(wave_vectors(runs, False), "waves.txt"), runs
 
 
 def source_name(edge, c_scale):
@@ -152,10 +152,16 @@ def model_library(parsed, model, column, source):
 # ---- Reading -------------------------------------------------------------------
 
 def read_waves(folder, runs, with_inputs):
-    """Waveforms of a run folder by key, time zero at the input's 50 % crossing."""
+    """Waveforms of a run folder by key, each from its own time zero.
+
+    Crossings into the loads count from the input's 50 % crossing, and the
+    fixture runs from the start of the input ramp, where their V-t tables
+    start.
+    """
     folder = Path(folder)
     width = 2 if with_inputs else 1
-    data = read_wrdata(folder / "waves.txt", 1 + width * len(runs))
+    data = read_wrdata(folder / "waves.txt", 1 + width * len(runs),
+                       wave_vectors(runs, with_inputs))
     time = data[:, 0]
     stop = EDGE_ZERO + EDGE_WINDOW
     if np.any(np.diff(time) <= 0):
@@ -174,8 +180,17 @@ def read_waves(folder, runs, with_inputs):
                                   f"planned {EDGE_ZERO:.6g} s")
         voltage = data[:, width * (k + 1)]
         timing.check_settled(time, voltage, where)
-        waves[key] = (time - EDGE_ZERO, voltage)
+        waves[key] = (time - run.zero, voltage)
     return waves
+
+
+def wave_vectors(runs, with_inputs):
+    vectors = []
+    for run in runs.values():
+        if with_inputs:
+            vectors.append(f"v({run.input})")
+        vectors.append(f"v({run.node})")
+    return vectors
 
 
 # ---- Comparison ----------------------------------------------------------------
