@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from frivet import FrivetError
+from frivet.ibis import numbers
 from frivet.ibis import (Component, IbisFile, IbisParseError, IbisWriteError, IVTable,
                          Model, Pin, Ramp, Triple, Waveform, format_number, parse,
                          parse_number, quantise, read, round6, save, write)
@@ -1163,3 +1164,23 @@ def test_names_at_their_limits_are_written():
     ibis.models[0].name = "m" * 40
     ibis.components[0].pins[0] = Pin("12345", "PAD", "m" * 40)
     assert parse(write(ibis)).models[0].name == "m" * 40
+
+
+# ---- Rounding of whole arrays ------------------------------------------------
+
+def test_round6_array_equals_round6():
+    rng = np.random.default_rng(7)
+    values = np.concatenate([
+        rng.uniform(-1, 1, 4000) * 10.0 ** rng.integers(-22, 6, 4000),
+        [0.0, -0.0, 999.9996e-12, 999.9994e-12, 1e-15, 999999.4e3, -999999.4e3,
+         1.234565e-3, 2.5e-16, 0.5e-20, np.nan, np.inf]])
+    rounded = numbers.round6_array(values.reshape(4, -1)).ravel()
+    for value, result in zip(values, rounded):
+        expected = numbers.round6(value)
+        assert (np.isnan(expected) and np.isnan(result)) or result == expected, value
+
+
+@pytest.mark.parametrize("value", [999999.5e3, -1e9])
+def test_round6_array_refuses_what_cannot_be_written(value):
+    with pytest.raises(ValueError, match="six digits"):
+        numbers.round6_array(np.array([1.0, value]))

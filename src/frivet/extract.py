@@ -9,7 +9,7 @@ import numpy as np
 from frivet import FrivetError
 from frivet.corners import COLUMNS
 from frivet.ibis.model import IVTable, Ramp, Triple, Waveform
-from frivet.ibis.numbers import round6
+from frivet.ibis.numbers import round6, round6_array
 from frivet.raw import EDGES
 from frivet.timing import last_crossing
 
@@ -335,7 +335,7 @@ def select_rows(columns, lo, hi, required, limit, name,
     values = np.array([read_sweep(column[0], column[1], candidates, f"{name} {label}",
                                   margin=tolerance)
                        for column, label in zip(columns, labels)])
-    values = np.vectorize(round6, otypes=[float])(values)
+    values = round6_array(values)
 
     # Raw points inside the range, in rising order
     points = []

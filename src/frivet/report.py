@@ -150,18 +150,20 @@ def vt_plot(model, raws, fixture_names, path):
                  for name, waveform in zip(fixture_names, getattr(model, edge))]
     figure, axes = plt.subplots(2, max(1, len(fixture_names)), figsize=(12, 8), squeeze=False)
     for axis, (edge, name, waveform) in zip(axes.flat, waveforms):
+        span = max(0.2e-9, 1.5 * max(edge_span(raw.vt_time, raw.vt_pad[(edge, name)])
+                                     for raw in raws))
         for raw in raws:
             column = raw.corner.column
-            axis.plot(raw.vt_time * 1e9, raw.vt_pad[(edge, name)], linewidth=0.8,
-                      color=STYLE[column], alpha=0.5)
+            shown = raw.vt_time <= span
+            axis.plot(raw.vt_time[shown] * 1e9, raw.vt_pad[(edge, name)][shown],
+                      linewidth=0.8, color=STYLE[column], alpha=0.5)
             axis.plot(waveform.time * 1e9, waveform.column(column), ".", markersize=2,
                       color=STYLE[column], label=f"{column} ({raw.corner.name})")
         axis.set_title(f"[{edge.title()} Waveform] into {name}, {len(waveform.time)} rows",
                        fontsize=10)
-        axis.set_xlabel("time from the input's 50 % crossing (ns)")
+        axis.set_xlabel("time from the start of the input ramp (ns)")
         axis.set_ylabel("pad (V)")
-        span = max(edge_span(raw.vt_time, raw.vt_pad[(edge, name)]) for raw in raws)
-        axis.set_xlim(-0.05, max(0.2e-9, 1.5 * span) * 1e9)
+        axis.set_xlim(-0.05, span * 1e9)
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=8)
     figure.suptitle(f"{model.name}: V-t tables as written (dots) over the raw waveforms")

@@ -80,6 +80,23 @@ def round6(value):
     return parse_number(format_number(value))
 
 
+def round6_array(values):
+    """round6 of every element, for the tens of thousands of candidate rows.
+
+    The written form holds the same six significant digits as the exponent
+    form, and both read back through one decimal to the nearest float, so
+    the shorter route gives the same values.
+    """
+    values = np.asarray(values, dtype=float)
+    finite = values[np.isfinite(values)]
+    if finite.size and np.max(np.abs(finite)) >= LARGEST:
+        raise ValueError(f"{np.max(np.abs(finite)):g} needs more than six digits below "
+                         "the k suffix")
+    flat = [float(f"{value:.{DIGITS - 1}e}") if math.isfinite(value) else value
+            for value in values.ravel().tolist()]
+    return np.array(flat, dtype=float).reshape(values.shape) + 0.0
+
+
 # ------------------------------------------------------------------------------
 # Whole files
 # ------------------------------------------------------------------------------
