@@ -24,9 +24,11 @@ repository, or the part that will cover it.
      - Rows are shared by the three columns and each column is judged against
        its own raw data.
      - ``test_select_rows_knees_off_grid`` (three columns with knees in three
-       places, judged off the rows and in the last interval) and
-       ``test_select_rows_picks_worst_in_either_order``. The ss and ff
-       ``timing_ratio`` rows wait for the V-t tables (``todo:vt_tables``).
+       places, judged off the rows and in the last interval),
+       ``test_select_rows_picks_worst_in_either_order``,
+       ``test_columns_between_rows_against_the_closed_form`` (three V-t
+       columns of different delays) and the ``drv18_tran`` rows at ss and ff
+       in CI.
    * - 2
      - The clamp-subtraction fault moved nothing on ``pull_over_1k``, where the
        clamps carry nanoamperes.
@@ -43,9 +45,10 @@ repository, or the part that will cover it.
        sparse rows and a ringing recursion.
      - high
      - Coefficients on the 1 ps grid without recursion.
-     - Not covered yet. The switching coefficients and the C_comp fault are
-       pending (``todo:switching_coefficients``,
-       ``todo:fault_c_comp_compensation``).
+     - ``drv18_fixture`` in CI at 0.5, 1 and 2 times C_comp (0.37, 0.46 and
+       0.40 mV at tt, ss and ff), ``test_coefficients_by_hand``,
+       ``test_sample_replays_its_fixtures_in_ngspice`` and the
+       ``c_comp_compensation_removed`` fault (20.3 to 43.7 mV).
    * - 4
      - A stop of 0.2 % of full scale allowed milliamperes of error near a
        clamp knee.
@@ -60,8 +63,8 @@ repository, or the part that will cover it.
      - high
      - ``frivet model`` stops at the IBIS file, DC and transient benches are
        separate.
-     - Timed on 2 cores in ``doc/method.rst`` section 6. The transient bench is
-       not built (``todo:drv18_tran``).
+     - Timed on 2 cores in ``doc/method.rst`` section 7, with the
+       ``drv18_tran`` bench and the whole CI run.
    * - 6
      - The sweep did not reach the pad voltages that the min column's
        rail-relative rows read.
@@ -201,14 +204,20 @@ small script.
      - medium
      - None here. The figure is defined so, and the timing rows of the
        transient bench judge those classes.
-     - Not covered yet (``todo:transient_playback``).
+     - ``drv18_tran_series_r`` and ``drv18_tran_shunt_c`` in CI.
    * - W8
      - Where the segment error does not grow with length (a zigzag column),
        farthest-reach placement used 22 rows where 11 suffice.
      - low
-     - None for the I-V tables, whose drv18 rows equal the exact minimum
-       (82 before W5). It matters for ringing V-t tables.
-     - Not covered yet (``todo:vt_tables``).
+     - Rows are now placed on the fewest-row path. For each start row the
+       chord slopes that keep every raw point under the stop form a cone, a
+       chord is kept while its slope lies inside the cone of every point it
+       spans, and a breadth-first search finds the shortest path between
+       required rows. On drv18 the V-t tables need 53, 44, 42 and 52 rows,
+       where farthest reach took 55, 44, 42 and 52.
+     - ``test_zigzag_needs_half_the_rows_of_farthest_reach`` (22 against 11),
+       ``test_random_cases_meet_brute_force`` and
+       ``test_ringing_waveforms_in_seconds``.
    * - W9
      - At ff (-40 C) under ``ngbehavior=hsa`` the drive-high copy needs about
        177 Newton iterations a sweep point against 5 without it, so the ff
@@ -222,3 +231,129 @@ small script.
      - Timed in ``doc/method.rst`` section 6. ``frivet model`` took 55.2 s
        and 49.3 s on 2 cores against a budget of 60 s, and 60.1 s at an
        earlier commit.
+
+4. Review of revision 3
+-----------------------
+
+The review of revision 3 of the plan gave the three findings below, measured
+with prototype runs of drv18's own tables. The table names what covers each
+one now that the transient half is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 10
+     - The two-waveform model misses ``timing_ratio_pull_rail`` on drv18 with
+       no fault (1.46 to 1.71 at tt in the prototype), because the output
+       nfet gate arrives 11 to 14 ps apart in the two fixtures.
+     - high
+     - The bound is not widened. The pull-to-rail row stays out of the
+       configuration and the miss stands on the pending list.
+     - The ``drv18_tran`` bench prints ``timing_ratio_pull_rail`` at every
+       corner: 1.67 at tt, 1.66 at ss and 1.98 at ff, worst on
+       ``pull_over_1k`` at the 80 % crossing of the falling edge. The row is
+       ``miss:drv18_tran_pull_rail``.
+   * - 11
+     - ``pull_over_50`` and ``pull_under_50`` swing 190 and 73 mV between the
+       driven states, so a model inside the DC bound can miss a 20 %
+       threshold altogether.
+     - high
+     - An edge is timed when its settled swing is at least half the rail,
+       and the report lists each untimed edge with its swing.
+     - ``test_swing_of_half_the_rail_is_timed``,
+       ``test_swing_short_of_half_the_rail_is_untimed`` and the
+       ``drv18_tran`` report (188 and 68 mV at tt, untimed).
+   * - 12
+     - A 6 ns edge is too short. drv18 into ``shunt_15p`` at ss still moves
+       10 to 13 mV in its sixth nanosecond.
+     - medium
+     - 12 ns per edge, in the bench and the comparison, and a waveform whose
+       last nanosecond moves more than 0.5 mV fails the run.
+     - ``test_vt_settle_limit``, ``test_movement_over_the_limit_fails``,
+       ``test_unsettled_wave_fails_naming_the_run`` and ``drv18_tran`` at ss,
+       where every waveform settles.
+
+5. Findings of the transient half
+---------------------------------
+
+The rows below come from the first runs of the transient half on drv18 and
+from a fault-hunting review of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - T1
+     - The pad moves before the input's 50 % crossing. The 50 ps input ramp
+       pushes the pad through the pre-driver from its start, 25 ps earlier,
+       by up to 28 mV by the crossing. With V-t tables starting at the
+       crossing, five of twelve first rows missed the rest level of the I-V
+       tables by 2.1 to 4.9 % of the swing (27.7 mV at ff into
+       ``fixture_vcc_50``). A model holding the driven state before its edge,
+       as an IBIS simulator does, replayed its fixtures with 22.4 mV at tt.
+       Holding the first row's Ku and Kd gave 2.45 mV, and holding their
+       static solution 0.37 mV, but left the level before the edge up to
+       21 mV off the transistor's in ``pull_under_50``.
+     - high
+     - Time zero of the V-t tables is the start of the input ramp, where
+       every pad still rests, and crossing times still count from the 50 %
+       crossing. The model holds the driven state until its table starts.
+       This departs from the plan's section 6, which puts the tables' time
+       zero at the 50 % crossing.
+     - ``test_hold_is_the_driven_state_before_the_edge``,
+       ``test_sources_hold_the_driven_state_before_the_edge``,
+       ``test_vt_runs_are_read_from_the_start_of_the_input_ramp`` and
+       ``drv18_fixture`` in CI (0.51 mV at tt, worst at the first row).
+   * - T2
+     - Four V-t copies placed in the corner circuit are solved again at every
+       point of the I-V sweep. In a prototype run of the ff corner deck on
+       one core, the deck took 47.6 s with them and 19.6 s without.
+     - medium
+     - The V-t copies form a second circuit that the corner deck sources
+       after its sweeps, in the same ngspice process. The same prototype
+       took 32.8 s, the second load of the models and the transient. The
+       second load is slower than a process of its own, and ``frivet model``
+       misses its 60 s budget on 2 cores in two of three runs
+       (``miss:budget:frivet_model``).
+     - ``frivet model`` timed on 2 cores in ``doc/method.rst`` section 7.4.
+   * - T3
+     - On 2 cores the pool started tt and ss first, and the ff deck, the
+       longest, waited for one of them.
+     - low
+     - The coldest corner starts first.
+     - ``frivet model`` timed on 2 cores in ``doc/method.rst`` section 7.4.
+   * - R1
+     - The bench read each output column by its place alone. A ``vt.txt``
+       whose two rising pad columns were swapped was read, and "rising into
+       ``fixture_gnd_50``" then ran from 1.187 to 1.800 V.
+     - low
+     - The header of every waveform file must name the expected vectors in
+       order.
+     - ``test_vt_columns_out_of_order_fail`` and
+       ``test_wave_columns_out_of_order_fail``.
+   * - R2
+     - A model whose Polarity keyword disagrees with the pin map failed the
+       bench with "the model run never crosses the 20 % threshold", which
+       does not name the cause.
+     - low
+     - A model run that moves against the transistor run fails naming the
+       Polarity keyword and the pin map.
+     - ``test_model_moving_against_the_edge_fails``.
+
+The same review found these parts holding: the fewest-row placement against
+an exhaustive shortest path on 87 synthetic V-t and I-V cases, every shipped
+V-t column within 0.5 mV of its raw waveform, [Ramp] against a recomputation
+from the raw waveforms, the sourced circuit's own options and temperature,
+the C_comp scaling of the fixture runs with their own solves, and the fault
+patch, which removes the C_comp term alone.

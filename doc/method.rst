@@ -17,20 +17,25 @@ below.
      - Module
      - Result
    * - Bench
-     - ``frivet.bench``, ``decks/corner.spice``
-     - raw I-V sweeps, admittance runs and a charge ramp per corner
+     - ``frivet.bench``, ``decks/corner.spice``, ``decks/vt.spice``
+     - raw I-V sweeps, admittance runs, a charge ramp and four V-t runs per
+       corner
    * - Extraction
      - ``frivet.extract``
-     - clamp and pull tables, C_comp
+     - clamp and pull tables, C_comp, V-t tables, [Ramp]
    * - IBIS file
      - ``frivet.ibis``
      - ``NAME.ibs``, parsed back
+   * - Switching coefficients
+     - ``frivet.switching``
+     - Ku and Kd of each edge and column from the parsed file
    * - Playback
      - ``frivet.playback``
-     - ``NAME.playback.spice`` from the parsed file
+     - ``NAME.playback.spice`` and the Ku and Kd sources
    * - Comparison
-     - ``frivet.compare``
-     - settled levels of model and transistors in unseen loads
+     - ``frivet.compare``, ``frivet.transient``, ``frivet.timing``
+     - settled levels and crossing times of model and transistors in unseen
+       loads, and the model's replay of its own fixtures
 
 The pin map is read from ``NAME.pinmap.json`` beside the netlist, and its
 ports are checked against the subcircuit. The netlist pass that will find it
@@ -69,6 +74,10 @@ holds the analyses below.
    * - Charge check
      - 3-stated
      - ramp from 0 V to the rail in 10 ns
+   * - V-t, 4 runs
+     - switching
+     - rising and falling edges into ``fixture_gnd_50`` and
+       ``fixture_vcc_50``, 12 ns after the input edge
 
 The sweep reaches past 2 Vcc_ff so that the rail-relative rows of the ff
 column stay inside it. The operating point of each admittance run is written
@@ -76,6 +85,24 @@ and compared with its planned bias. A run fails, naming its folder, when
 ngspice exits non-zero, prints an error, stops before the deck's end mark,
 leaves an output missing or writes a NaN, or when the sweep does not span its
 range.
+
+The V-t runs drive the data input with a linear 50 ps ramp, from its level
+in one driven vector to its level in the other, with every other input held
+(the enable asserted). Only the data input may differ between the two
+vectors. The input's 50 % crossing is read back from each copy's input and
+must lie within 1 fs of the stimulus. The ramp starts 100 ps into the
+transient, which ends 12 ns after the 50 % crossing, with a maximum step of
+1 ps and ``reltol=1e-5``. Crossing times count from the 50 % crossing and the
+V-t tables from the start of the ramp (section 3.6). A pad waveform whose last nanosecond moves by more than
+0.5 mV, a transient that ends short of its stop, a missing vector or a NaN
+fails the run, naming its folder.
+
+The four V-t copies form a second circuit (``decks/vt.spice``), which the
+corner deck sources after its sweeps in the same ngspice process. In the
+corner circuit itself they would be solved again at every point of the I-V
+sweep, which costs more at ff than loading the models a second time (design
+review T2). The corners start coldest first, because the ff deck is the
+longest.
 
 3. Extraction
 -------------
@@ -114,13 +141,22 @@ clamps puts their interpolation error into the pull table. Subtracting the raw
 3.4 Row selection
 ~~~~~~~~~~~~~~~~~
 
-The three columns of a table share its rows, which are chosen from the 5 mV
-grid. The rows 0, each corner's Vcc and both ends are always present. From
-each row, the next is placed at the farthest grid point whose segment holds
-every column under 1 mV, found by doubling and bisection. Values are rounded
-to six significant digits before they are judged, so the stop holds for the
-table as written. A table that needs more than 100 rows is an error naming
-the table.
+The three columns of a table share its rows, which are chosen from a grid of
+candidates (5 mV for I-V tables, 1 ps for V-t tables). The rows 0, each
+corner's Vcc and both ends of an I-V table, and both ends of a V-t table, are
+always present. Values are rounded to six significant digits before they are
+judged, so the stop holds for the table as written.
+
+Between required rows, the rows are the fewest that hold every column under
+the stop. For a start row, each raw point ahead gives the range of chord
+slopes that keeps it under the stop, and the running intersection of these
+ranges is a cone. A chord to a later candidate is kept while its slope lies
+inside the cone of every raw point it spans, in every column, and a
+breadth-first search over the kept chords finds the shortest path. Placing
+each row as far as possible from the last, as the first release did, used
+twice the rows on a zigzag column (design review W8). A table that needs
+more rows than its limit is an error that names the table and the error
+reached.
 
 Pad-relative tables span the whole sweep. Rail-relative tables start at
 Vcc_ss - 2 Vcc_ff and end at 2 Vcc_ff, the widest range that every column's
@@ -138,6 +174,34 @@ swing, and must agree within 5 %. A spread over 10 % across the band at one
 bias is written in [Notes] as a warning. The drain junctions make C vary with
 bias, which is reported but not warned of.
 
+3.6 V-t tables
+~~~~~~~~~~~~~~
+
+Each edge into each fixture gives one [Rising Waveform] or [Falling Waveform]
+from the start of the input ramp to the end of the shortest run (12.025 ns).
+The voltage error of every column against its own raw waveform is held under
+0.5 mV, with at most 1000 rows. R_fixture is the fixture's resistor, and
+V_fixture, V_fixture_min and V_fixture_max are its source at each column's
+rail (0 V or Vcc).
+
+The tables start at the start of the input ramp, 25 ps before the 50 %
+crossing from which crossing times are counted. The ramp pushes the pad
+through the pre-driver from its start, by up to 28 mV by the 50 % crossing,
+so a table starting there would begin off the rest level of the I-V tables
+(design review T1). At the start of the ramp every pad still rests, and the
+first and last rows of each table lie at the levels that the I-V tables give
+into its fixture.
+
+3.7 [Ramp]
+~~~~~~~~~~
+
+[Ramp] gives 20 % to 80 % of the swing over its time, as the IBIS
+specification's [Ramp] section defines it. The rising rate is taken into the
+fixture to ground and the falling rate into the fixture to the rail, the loads
+that section names, and both fixtures must have the one resistance written
+as R_load (50 ohm). The swing lies between the waveform's first and last
+samples, and each crossing is the last in the edge's direction.
+
 4. IBIS file
 ------------
 
@@ -149,7 +213,45 @@ and k, and never with a unit letter or M. The parser reads the general syntax
 and stops with the line number on anything else. ``write(parse(file))``
 reproduces the file byte for byte.
 
-5. Playback and comparison
+After the I-V tables the [Model] holds [Ramp] (each rate an unreduced
+fraction dV/dt, and R_load), then two [Rising Waveform] and two [Falling
+Waveform] tables with R_fixture, V_fixture, V_fixture_min and V_fixture_max.
+The writer refuses a rising waveform that does not end above its start, a
+falling one that does not end below it, a [Pulldown] that sources or a
+[Pullup] that sinks current with the pad inside a column's rails, and a V-t
+table of more than 1000 rows or of times that do not rise as written.
+
+Text is wrapped so that no line begins with ``[``, because a reader that
+strips indentation takes such a line for a keyword. pyibis-ami's IBIS parser
+reads every file that the tests write and every committed file as a second
+reader, and its C_comp and table sizes are compared with Frivet's. It refuses
+one committed syntax case, which spells reserved words in another case; the
+limit stands on the pending list.
+
+5. Switching coefficients
+-------------------------
+
+Ku and Kd of each edge and column are solved from the parsed file, as an IBIS
+simulator derives them, by ``frivet.switching.solve``, which every playback
+uses. The two V-t tables of the edge are interpolated linearly onto a 1 ps
+grid, and at every grid point the two fixtures give two equations.
+
+::
+
+    Ku Ipu(Vcc - v) + Kd Ipd(v) = (Vfix - v)/Rfix - Ipc(Vcc - v) - Igc(v) - C_comp dv/dt
+
+The I-V tables are read linearly and extrapolated along their end segments,
+as ngspice's ``pwl()`` reads them. dv/dt is the mean of the two adjacent
+segment slopes, one-sided at the ends. A determinant under 1e-3 of the larger
+of the two diagonal products stops the solve with the time named.
+
+The playback writes Ku and Kd as PWL sources at the same 1 ps density,
+starting at the start of the input ramp. Until one grid step before it, each
+source holds the driven state before the edge (Ku 0 and Kd 1 for a rising
+edge), as an IBIS simulator does, so a first row off the rest level of the
+I-V tables shows in the fixture replay.
+
+6. Playback and comparison
 --------------------------
 
 ``NAME.playback.spice`` holds one subcircuit per column with ports pad, vcc,
@@ -165,17 +267,53 @@ It prints the worst level error of each load class in mV. The series R and
 shunt C loads carry no DC current, so their figures judge only the driven end
 levels.
 
-6. Results on drv18
+``frivet compare --tran`` drives both edges of the data input into every
+load, in one ngspice process for the transistors (sign-off's header and
+netlist, the input edge of the V-t runs through the pin map) and one for the
+model. The model is driven as an IBIS simulator drives it. The file's
+Polarity keyword decides which pad edge an input edge gives, and the Ku and
+Kd sources of that edge drive the playback subcircuit, which holds C_comp,
+from the start of the input ramp.
+The thresholds lie at 20, 50 and 80 % of the transistor's settled swing at
+the observed node, and each crossing time is the last crossing in the
+swing's direction, in both runs. An edge is timed when its settled swing is
+at least half the rail. The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``timing_ratio_CLASS``
+     - worst abs(dt) / max(0.05 t, 2 ps) over the timed edges and thresholds
+       of the class, t from the input's 50 % crossing
+   * - ``fixture_error_mv``
+     - worst difference, over each table's window, of the model driven into
+       each of its own fixtures and its V-t table, both edges, with C_comp
+       at 0.5, 1 and 2 times its value and Ku and Kd solved for each
+
+A waveform that has not settled, a missing crossing on a timed edge or a
+failed run fails the bench. The run folder receives ``crossings.csv`` (every
+crossing), ``tran_report.md`` (the worst crossing of each load and edge, the
+untimed edges with their swings, and the fixture runs) and overlay plots of
+transistor and model for each load (``plots/tran_LOAD.png``), the fixture
+runs and Ku and Kd.
+
+7. Results on drv18
 -------------------
 
-The figures of this section were measured with the sources of commit
-eb14b08, by ``taskset -c 0,1 frivet model tests/cases/drv18.spice`` and
-``taskset -c 0,1 frivet compare build/models/drv18 --corner CORNER --netlist
-tests/cases/drv18.spice`` on a machine of the project's kind.
+The figures of this section come from ``frivet model tests/cases/drv18.spice``
+and ``signoff run signoff/frivet.toml`` with the sources of commit 30706e4,
+whose ``drv18_dc`` and ``drv18_tran`` benches run ``frivet compare`` at each
+corner. The wall times were measured on 2 cores (``taskset -c 0,1``) at the
+commits named in their table.
+
+7.1 Settled levels
+~~~~~~~~~~~~~~~~~~
 
 The settled level errors of the model against the transistors are listed
-below in mV, with the load and state of the worst case of the pull-to-rail
-class. The bound of each figure is 15 mV.
+below in mV, with the load and state of the worst case. The bound of each
+figure is 15 mV.
 
 .. list-table::
    :header-rows: 1
@@ -188,8 +326,8 @@ class. The bound of each figure is 15 mV.
    * - tt
      - 0.0000
      - 0.0000
-     - 0.6440
-     - ``pull_over_50``, drive high
+     - 0.4685
+     - ``pull_over_1k``, drive low
    * - ss
      - 0.0001
      - 0.0001
@@ -204,59 +342,181 @@ class. The bound of each figure is 15 mV.
 The worst cases sit on the 1 kohm load, the weakest one, whose level error
 the 1 mV measure bounds.
 
-The extraction gave the C_comp figures below.
+7.2 Tables and C_comp
+~~~~~~~~~~~~~~~~~~~~~
+
+[Pulldown] holds 60 rows, [Pullup] 52, [GND Clamp] 32 and [POWER Clamp] 42.
+The worst measure of any I-V table, and of any state replayed from the
+tables, is 0.99996 mV. The V-t tables hold the rows below, and every column
+lies within 0.5 mV of its raw waveform.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Rows
+     - Rows by farthest reach
+   * - [Rising Waveform] into ``fixture_gnd_50``
+     - 56
+     - 57
+   * - [Rising Waveform] into ``fixture_vcc_50``
+     - 50
+     - 50
+   * - [Falling Waveform] into ``fixture_gnd_50``
+     - 45
+     - 45
+   * - [Falling Waveform] into ``fixture_vcc_50``
+     - 54
+     - 55
+
+The right-hand column was counted on the same raw waveforms by the farthest
+reach placement of ``tests/test_rows.py``. The W8 case costs one row in two
+of the four tables of drv18.
+
+The extraction gave the C_comp and [Ramp] figures below.
 
 .. list-table::
    :header-rows: 1
 
    * - Column
      - C_comp (fF)
-     - Ramp charge (fF)
-     - Charge error
-     - Spread over bias
+     - Ramp charge error
+     - dV/dt_r
+     - dV/dt_f
    * - typ (tt)
      - 39.2
-     - 39.0
      - -0.50 %
-     - 22.4 %
+     - 0.3926 V / 130.8 ps
+     - 0.3678 V / 133.4 ps
    * - min (ss)
      - 43.5
-     - 42.3
      - -2.89 %
-     - 38.1 %
+     - 0.2913 V / 211.4 ps
+     - 0.2528 V / 193.9 ps
    * - max (ff)
      - 36.0
-     - 35.8
      - -0.57 %
-     - 25.0 %
+     - 0.5134 V / 86.4 ps
+     - 0.5560 V / 91.1 ps
 
-[Pulldown] holds 61 rows, [Pullup] 53, [GND Clamp] 32 and [POWER Clamp] 42.
-The worst measure of any table, and of any state replayed from the tables,
-is 0.999 mV.
+The least determinant of the two-fixture system is 0.868 of the larger
+diagonal product, at ff on the falling edge.
 
-The wall times on 2 cores are given below against the budgets of the plan.
+7.3 Crossing times and fixture replay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The timing figures of each class and the fixture figure are listed below.
+The bound of each timing ratio is 1 and that of ``fixture_error_mv`` 2 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``timing_ratio_series_r``
+     - ``timing_ratio_shunt_c``
+     - ``timing_ratio_pull_rail``
+     - ``fixture_error_mv``
+   * - tt
+     - 0.3950
+     - 0.2577
+     - 1.6678
+     - 0.5076
+   * - ss
+     - 0.3977
+     - 0.2511
+     - 1.6595
+     - 0.4885
+   * - ff
+     - 0.4229
+     - 0.6372
+     - 1.9849
+     - 0.5626
+
+The worst fixture replay lies at the first row of the rising table into
+``fixture_vcc_50``, where the driven state held before the edge meets the
+table. It is the difference between the table's first row and the rest level
+of the I-V tables in that fixture.
+
+The pull-to-rail figure misses its bound at every corner, as the review of
+revision 3 found (finding 10), so its locked row is not in the sign-off
+configuration and the miss stands on the pending list. The worst ratio of
+each timed pull load is listed below, each on the falling edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - tt
+     - ss
+     - ff
+   * - ``pull_up_150``
+     - 1.45 (80 %)
+     - 1.12 (80 %)
+     - 1.73 (80 %)
+   * - ``pull_down_150``
+     - 0.69 (20 %)
+     - 0.38 (20 %)
+     - 1.11 (80 %)
+   * - ``pull_mid_100``
+     - 1.49 (80 %)
+     - 1.52 (20 %)
+     - 1.19 (80 %)
+   * - ``pull_over_1k``
+     - 1.67 (80 %)
+     - 1.66 (80 %)
+     - 1.98 (80 %)
+
+``pull_over_50`` swings 188, 198 and 22 mV at tt, ss and ff, and
+``pull_under_50`` 68, 86 and 18 mV, so these edges are untimed and judged for
+their settled levels only.
+
+The ``c_comp_compensation_removed`` fault, which drops the C_comp term from
+the solve, moves ``fixture_error_mv`` to 28.7, 20.3 and 43.7 mV at tt, ss
+and ff, each worst at twice C_comp. The timing ratios of the series R and
+shunt C classes stay within their bound with the fault (0.80 at most, shunt C
+at ff), so the fixture figure is the one that catches it.
+
+7.4 Wall times
+~~~~~~~~~~~~~~
+
+The wall times on 2 cores are listed below against the budgets of the plan.
+Each corner deck now carries the V-t runs, whose sourced circuit loads the
+models a second time (design review T2).
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - Measured
+     - Commit
      - Budget
    * - ``frivet model`` of drv18, 3 corners
-     - 55.2 s and 49.3 s (60.1 s at an earlier commit)
+     - 50.6 s (in the CI run), 63.6 s, 68.2 s
+     - 9edd8f7, 30706e4, 1a5fd01
      - 60 s
-   * - one corner deck, tt or ss
-     - 11.6 s to 12.8 s
+   * - one corner deck, tt and ss, sharing 2 cores with ff
+     - 21.5 s to 32.1 s
+     - the same runs
      -
    * - one corner deck, ff
-     - 34.6 s to 39.8 s
+     - 37.8 s to 52.2 s
+     - the same runs
      -
+   * - ``drv18_tran`` bench at one corner (``frivet compare --tran``)
+     - 48.0 s (tt), 39.4 s (ss), 36.7 s (ff)
+     - 30706e4
+     - 70 s
    * - ``drv18_dc`` bench at one corner (``frivet compare``)
-     - 8.3 s (tt), 10.1 s (ss), 10.7 s (ff)
+     - 7.1 s (tt), 6.3 s (ss), 6.8 s (ff)
+     - 30706e4
      - 20 s
+   * - whole CI run (``.ci/run`` on a fresh clone)
+     - 417 s
+     - 9edd8f7
+     - 35 min
 
-The ff corner deck sets the model time. Under ``ngbehavior=hsa`` at -40 C its
-drive-high copy needs about 177 Newton iterations a sweep point, against 5
-without that setting, because the NAND's two series nfets are on and carry no
-current. Discovery, which is not built yet, will add one more ngspice process
-to the model budget.
+``frivet model`` misses its budget in two of three runs, and the miss stands
+on the pending list. On one core the V-t part of the tt deck takes 14.2 s, of
+which the transient is 2.5 s and the second load of the models the rest. The
+same circuit as a process of its own takes 9.4 s, but the plan keeps each
+corner in one process.
