@@ -229,28 +229,32 @@ def _model(lines, model):
             _waveform(lines, keyword, waveform, f"{where} [{keyword}]")
 
 
-def _iv_table(lines, keyword, table, where):
-    columns = [np.ravel(table.column(name)) for name in ("voltage",) + COLUMNS]
+def _table_rows(table, axis, limit, where):
+    """Columns and written cells of a table whose first column rises as written."""
+    columns = [np.ravel(table.column(name)) for name in (axis,) + COLUMNS]
     count = len(columns[0])
     if any(len(column) != count for column in columns):
         raise IbisWriteError(f"{where}: columns of unequal length "
                              f"{', '.join(str(len(column)) for column in columns)}")
-    if not 2 <= count <= MAX_IV_ROWS:
-        raise IbisWriteError(f"{where}: {count} rows, a table needs 2 to {MAX_IV_ROWS}")
+    if not 2 <= count <= limit:
+        raise IbisWriteError(f"{where}: {count} rows, a table needs 2 to {limit}")
 
     rows = []
     for index in range(count):
-        voltage = columns[0][index]
-        rows.append([_cell(voltage, where, "voltage")] +
+        rows.append([_cell(columns[0][index], where, axis)] +
                     [_cell(column[index], where, name)
                      for column, name in zip(columns[1:], COLUMNS)])
 
-    written = [round6(voltage) for voltage in columns[0]]
+    written = [round6(value) for value in columns[0]]
     for index in range(1, count):
         if written[index] <= written[index - 1]:
-            raise IbisWriteError(f"{where}: voltage {rows[index][0]} does not rise "
+            raise IbisWriteError(f"{where}: {axis} {rows[index][0]} does not rise "
                                  f"above {rows[index - 1][0]} as written")
+    return columns, rows
 
+
+def _iv_table(lines, keyword, table, where):
+    _, rows = _table_rows(table, "voltage", MAX_IV_ROWS, where)
     width = max(CELL_WIDTH, max(len(cell) for row in rows for cell in row) + 2)
     lines.add(COMMENT, where)
     lines.add(f"[{keyword}]", where)
@@ -326,25 +330,7 @@ def _waveform(lines, keyword, waveform, where):
         if value is not None:
             written.append((label, _cell(value, where, label)))
 
-    columns = [np.ravel(waveform.column(name)) for name in ("time",) + COLUMNS]
-    count = len(columns[0])
-    if any(len(column) != count for column in columns):
-        raise IbisWriteError(f"{where}: columns of unequal length "
-                             f"{', '.join(str(len(column)) for column in columns)}")
-    if not 2 <= count <= MAX_VT_ROWS:
-        raise IbisWriteError(f"{where}: {count} rows, a table needs 2 to {MAX_VT_ROWS}")
-
-    rows = []
-    for index in range(count):
-        rows.append([_cell(columns[0][index], where, "time")] +
-                    [_cell(column[index], where, name)
-                     for column, name in zip(columns[1:], COLUMNS)])
-
-    times = [round6(time) for time in columns[0]]
-    for index in range(1, count):
-        if times[index] <= times[index - 1]:
-            raise IbisWriteError(f"{where}: time {rows[index][0]} does not rise "
-                                 f"above {rows[index - 1][0]} as written")
+    columns, rows = _table_rows(waveform, "time", MAX_VT_ROWS, where)
 
     # Edge direction as written
     rising = keyword == "Rising Waveform"
