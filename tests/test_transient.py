@@ -225,3 +225,10 @@ def test_sample_replays_its_fixtures_in_ngspice(tmp_path):
         assert error < 2e-3, (edge, number, c_scale)
         # The pad ends where the fixture and the table say
         assert voltage[-1] == pytest.approx(table.typ[-1], abs=1e-3)
+
+
+def test_na_c_comp_is_refused():
+    model = ibis.read(SAMPLE).models[0]
+    model = replace(model, c_comp=replace(model.c_comp, min=None))
+    with pytest.raises(FrivetError, match=r"C_comp: min is NA"):
+        transient.coefficient_set(model, "min")

@@ -197,7 +197,7 @@ def wave_vectors(runs, with_inputs):
 
 def coefficient_set(model, column):
     """Ku and Kd of both edges at every C_comp scale, each solved with its C_comp."""
-    base = getattr(model.c_comp, column)
+    base = switching.column_value(model.c_comp, column, f"[Model] {model.name} C_comp")
     return {(edge, c_scale): switching.solve(model, column, edge, base * c_scale)
             for edge in EDGES for c_scale in C_SCALES}
 
