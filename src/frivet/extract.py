@@ -688,7 +688,7 @@ VT_ROW_STEP  = 1e-12         # s, row grid
 RAMP_SHARES  = (0.2, 0.8)
 
 
-def window_end(raws, edge, name):
+def window_end(raws, name):
     """Last row of a V-t table, the shortest run's end on the row grid."""
     ends = []
     for raw in raws:
@@ -713,7 +713,7 @@ def waveform_tables(raws, fixtures):
     """[Rising Waveform] and [Falling Waveform] of each fixture, by edge.
 
     The three columns share their time rows, and each column holds its own
-    raw waveform within 0.5 mV from the input's 50 % crossing to the end of
+    raw waveform within 0.5 mV from the start of the input ramp to the end of
     the shortest run.
     """
     raws = checked(raws)
@@ -728,7 +728,7 @@ def waveform_tables(raws, fixtures):
                     raise FrivetError(f"{name}: corner {raw.corner.name} has no waveform "
                                       f"({raw.folder or 'no folder'})")
                 columns.append((present(raw.vt_time, float), present(pad, float)))
-            end = window_end(raws, edge, name)
+            end = window_end(raws, name)
             selection = select_rows(columns, 0.0, end, [0.0, end], VT_ROW_LIMIT, name,
                                     stop=VT_STOP, scale=vt_scale, step=VT_ROW_STEP)
 
