@@ -303,9 +303,9 @@ runs and Ku and Kd.
 -------------------
 
 The figures of this section come from ``frivet model tests/cases/drv18.spice``
-and ``signoff run signoff/frivet.toml`` with the sources of commit 30706e4,
+and ``signoff run signoff/frivet.toml`` with the sources of commit 767da4c,
 whose ``drv18_dc`` and ``drv18_tran`` benches run ``frivet compare`` at each
-corner. The wall times were measured on 2 cores (``taskset -c 0,1``) at the
+corner. Commit 30706e4 gave the same figures. The wall times were measured on 2 cores (``taskset -c 0,1``) at the
 commits named in their table.
 
 7.1 Settled levels
@@ -491,8 +491,8 @@ models a second time (design review T2).
      - Commit
      - Budget
    * - ``frivet model`` of drv18, 3 corners
-     - 50.6 s (in the CI run), 63.6 s, 68.2 s
-     - 9edd8f7, 30706e4, 1a5fd01
+     - 50.6 s (in the CI run), 63.6 s, 68.2 s, 56.7 s
+     - 9edd8f7, 30706e4, 1a5fd01, 767da4c
      - 60 s
    * - one corner deck, tt and ss, sharing 2 cores with ff
      - 21.5 s to 32.1 s
@@ -515,7 +515,7 @@ models a second time (design review T2).
      - 9edd8f7
      - 35 min
 
-``frivet model`` misses its budget in two of three runs, and the miss stands
+``frivet model`` misses its budget in two of four runs, and the miss stands
 on the pending list. On one core the V-t part of the tt deck takes 14.2 s, of
 which the transient is 2.5 s and the second load of the models the rest. The
 same circuit as a process of its own takes 9.4 s, but the plan keeps each
