@@ -19,6 +19,15 @@ TABLES = (("pulldown", "[Pulldown]", "pad voltage (V)"),
 STYLE = {"typ": "tab:blue", "min": "tab:orange", "max": "tab:green"}
 
 
+def save(figure, title, path, dpi=110):
+    """Title, lay out, write and close a figure."""
+    if title:
+        figure.suptitle(title)
+    figure.tight_layout()
+    figure.savefig(path, dpi=dpi)
+    plt.close(figure)
+
+
 def iv_plot(model, path):
     figure, axes = plt.subplots(2, 2, figsize=(11, 8))
     for axis, (attribute, title, label) in zip(axes.flat, TABLES):
@@ -31,10 +40,7 @@ def iv_plot(model, path):
         axis.set_ylabel("current into the pad (mA)")
         axis.grid(True, alpha=0.3)
         axis.legend()
-    figure.suptitle(f"{model.name}: I-V tables as written")
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
+    save(figure, f"{model.name}: I-V tables as written", path)
 
 
 def write(parsed, raws, out, figures):
@@ -137,9 +143,7 @@ def dc_plot(levels, title, path):
     axis.set_ylabel("|model - transistor| (mV)")
     axis.set_title(f"{title}: settled level error, bound 15 mV")
     axis.grid(True, axis="y", alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
+    save(figure, None, path)
 
 
 # ---- V-t tables of the model -------------------------------------------------
@@ -166,10 +170,7 @@ def vt_plot(model, raws, fixture_names, path):
         axis.set_xlim(-0.05, span * 1e9)
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=8)
-    figure.suptitle(f"{model.name}: V-t tables as written (dots) over the raw waveforms")
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
+    save(figure, f"{model.name}: V-t tables as written (dots) over the raw waveforms", path)
 
 
 def coefficient_plot(coefficients, title, path):
@@ -185,14 +186,11 @@ def coefficient_plot(coefficients, title, path):
             axis.plot(solved.time * 1e9, solved.kd, "--", color=STYLE.get(column, "k"),
                       linewidth=0.9, label=f"Kd {column}")
         axis.set_title(f"{edge} edge")
-        axis.set_xlabel("time from the input edge (ns)")
+        axis.set_xlabel("time from the start of the input ramp (ns)")
         axis.set_xlim(-0.05, 1.0)
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=8, ncol=2)
-    figure.suptitle(title)
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
+    save(figure, title, path)
 
 
 # ---- Transient comparison ----------------------------------------------------
@@ -297,10 +295,7 @@ def overlay_plot(load, crossings, waves, title, path):
         axis.set_xlim(-0.05, max(0.2e-9, 1.5 * span) * 1e9)
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=8)
-    figure.suptitle(f"{title}: {load.name} ({load.load_class})")
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    save(figure, f"{title}: {load.name} ({load.load_class})", path, dpi=100)
 
 
 def fixture_plot(model, column, fixtures, waves, title, path):
@@ -317,13 +312,10 @@ def fixture_plot(model, column, fixtures, waves, title, path):
                           label=f"C_comp x {item.c_scale:g}: {item.error * 1e3:.3f} mV")
         axis.set_title(f"{edge} waveform {number} (V_fixture "
                        f"{waveform.fixture_voltage(column):g} V)", fontsize=10)
-        axis.set_xlabel("time from the input edge (ns)")
+        axis.set_xlabel("time from the start of the input ramp (ns)")
         axis.set_ylabel("pad (V)")
         span = edge_span(waveform.time, waveform.column(column))
         axis.set_xlim(-0.05, max(0.2e-9, 1.5 * span) * 1e9)
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=8)
-    figure.suptitle(f"{title}: model into its own fixtures")
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    save(figure, f"{title}: model into its own fixtures", path, dpi=100)

@@ -444,22 +444,28 @@ def _triple(tokens, where, line):
                   None if math.isnan(maximum) else maximum)
 
 
+def _table_row(line, rows, names, limit, where):
+    """One row of an I-V or V-t table, its first column rising from the row above."""
+    axis, quantity = names
+    tokens = line.body.split()
+    if len(tokens) != 4:
+        line.fail(f"{where} rows hold {axis} and 3 {quantity}, found {len(tokens)} columns")
+    if len(rows) == limit:
+        line.fail(f"{where} holds more than {limit} rows")
+    row = [_number(tokens[0], axis, where, line)]
+    row += [_number(token, column, where, line) for token, column in zip(tokens[1:], COLUMNS)]
+    if rows and row[0] <= rows[-1][0]:
+        line.fail(f"{where} {axis} does not rise from the row above")
+    rows.append(row)
+
+
 def _iv_table(block, where):
     if block.argument:
         block.line.fail(f"text after {block.title}")
 
     rows = []
     for line in _data(block):
-        tokens = line.body.split()
-        if len(tokens) != 4:
-            line.fail(f"{where} rows hold voltage and 3 currents, found {len(tokens)} columns")
-        if len(rows) == MAX_IV_ROWS:
-            line.fail(f"{where} holds more than {MAX_IV_ROWS} rows")
-        row = [_number(tokens[0], "voltage", where, line)]
-        row += [_number(token, column, where, line) for token, column in zip(tokens[1:], COLUMNS)]
-        if rows and row[0] <= rows[-1][0]:
-            line.fail(f"{where} voltage does not rise from the row above")
-        rows.append(row)
+        _table_row(line, rows, ("voltage", "currents"), MAX_IV_ROWS, where)
 
     if len(rows) < 2:
         block.line.fail(f"{where} needs at least 2 rows, found {len(rows)}")
@@ -539,15 +545,7 @@ def _waveform(block, where):
             fixture[label] = value
             continue
 
-        if len(tokens) != 4:
-            line.fail(f"{where} rows hold time and 3 voltages, found {len(tokens)} columns")
-        if len(rows) == MAX_VT_ROWS:
-            line.fail(f"{where} holds more than {MAX_VT_ROWS} rows")
-        row = [_number(tokens[0], "time", where, line)]
-        row += [_number(token, column, where, line) for token, column in zip(tokens[1:], COLUMNS)]
-        if rows and row[0] <= rows[-1][0]:
-            line.fail(f"{where} time does not rise from the row above")
-        rows.append(row)
+        _table_row(line, rows, ("time", "voltages"), MAX_VT_ROWS, where)
 
     for label in ("R_fixture", "V_fixture"):
         if label not in fixture:
