@@ -324,7 +324,7 @@ from a fault-hunting review of it.
        after its sweeps, in the same ngspice process. The same prototype
        took 32.8 s, the second load of the models and the transient. The
        second load is slower than a process of its own, and ``frivet model``
-       misses its 60 s budget on 2 cores in two of four runs
+       misses its 60 s budget on 2 cores in two of six runs
        (``miss:budget:frivet_model``).
      - ``frivet model`` timed on 2 cores in ``doc/method.rst`` section 7.4.
    * - T3

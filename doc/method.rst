@@ -491,15 +491,15 @@ models a second time (design review T2).
      - Commit
      - Budget
    * - ``frivet model`` of drv18, 3 corners
-     - 50.6 s (in the CI run), 63.6 s, 68.2 s, 56.7 s
-     - 9edd8f7, 30706e4, 1a5fd01, 767da4c
+     - 50.6 s, 63.6 s, 68.2 s, 56.7 s, 59.6 s, 40.9 s
+     - 9edd8f7 (CI), 30706e4, 1a5fd01, 767da4c, ca444e0 (CI), de511a0 (CI)
      - 60 s
    * - one corner deck, tt and ss, sharing 2 cores with ff
-     - 21.5 s to 32.1 s
+     - 18.4 s to 32.1 s
      - the same runs
      -
    * - one corner deck, ff
-     - 37.8 s to 52.2 s
+     - 34.0 s to 52.2 s
      - the same runs
      -
    * - ``drv18_tran`` bench at one corner (``frivet compare --tran``)
@@ -511,12 +511,13 @@ models a second time (design review T2).
      - 30706e4
      - 20 s
    * - whole CI run (``.ci/run`` on a fresh clone)
-     - 417 s
-     - 9edd8f7
+     - 417 s, 393 s, 426 s
+     - 9edd8f7, ca444e0, de511a0
      - 35 min
 
-``frivet model`` misses its budget in two of four runs, and the miss stands
-on the pending list. On one core the V-t part of the tt deck takes 14.2 s, of
+``frivet model`` misses its budget in two of six runs, and the miss stands on
+the pending list. The runs spread from 40.9 to 68.2 s with the load on the
+machine. On one core the V-t part of the tt deck takes 14.2 s, of
 which the transient is 2.5 s and the second load of the models the rest. The
 same circuit as a process of its own takes 9.4 s, but the plan keeps each
 corner in one process.
