@@ -104,12 +104,13 @@ def test_missing_file_fails(tmp_path):
         read(tmp_path)
 
 
-def test_nan_fails(tmp_path):
+@pytest.mark.parametrize("name, line", [("iv.txt", 300), ("vt.txt", 900)])
+def test_nan_fails(tmp_path, name, line):
     fake_run(tmp_path)
-    lines = (tmp_path / "iv.txt").read_text().splitlines()
-    lines[300] = lines[300].rsplit(" ", 1)[0] + " nan"
-    (tmp_path / "iv.txt").write_text("\n".join(lines) + "\n")
-    with pytest.raises(FrivetError, match="NaN"):
+    lines = (tmp_path / name).read_text().splitlines()
+    lines[line] = lines[line].rsplit(" ", 1)[0] + " nan"
+    (tmp_path / name).write_text("\n".join(lines) + "\n")
+    with pytest.raises(FrivetError, match=f"{name}: NaN"):
         read(tmp_path)
 
 
@@ -229,15 +230,6 @@ def test_vt_truncated_run_fails(tmp_path):
     fake_run(tmp_path)
     write_vt(tmp_path, time=np.linspace(0, 8e-9, 2000))
     with pytest.raises(FrivetError, match=f"{tmp_path}/vt.txt: the transient runs"):
-        read(tmp_path)
-
-
-def test_vt_nan_fails(tmp_path):
-    fake_run(tmp_path)
-    lines = (tmp_path / "vt.txt").read_text().splitlines()
-    lines[900] = lines[900].rsplit(" ", 1)[0] + " nan"
-    (tmp_path / "vt.txt").write_text("\n".join(lines) + "\n")
-    with pytest.raises(FrivetError, match="vt.txt: NaN"):
         read(tmp_path)
 
 

@@ -47,14 +47,14 @@ def command_model(args):
 # ---- frivet compare ------------------------------------------------------------
 
 def command_compare(args):
-    from frivet import compare
+    from frivet import compare, report
 
     if args.tran:
         return command_compare_tran(args)
     levels = compare.compare_dc(args.model_dir, corner_table.load(args.corners),
                                 corner_name=args.corner, netlist=args.netlist,
                                 loads_path=args.loads, out=args.out)
-    print(compare.table(levels))
+    print(report.level_table(levels))
     for name, value in compare.figures(levels).items():
         print(f"{name} = {value:.4f}")
     return 0

@@ -210,8 +210,7 @@ def compare_dc(model_dir, corners, corner_name=None, netlist=None, loads_path=No
                     modelled[(load.name, state)])
               for load, state in cases(loads)]
     write_levels(levels, where.out / "dc_levels.csv")
-    report.write_dc(f"{cell} at {where.corner.name}", levels, table(levels),
-                    figures(levels), where.out)
+    report.write_dc(f"{cell} at {where.corner.name}", levels, figures(levels), where.out)
     return levels
 
 
@@ -247,11 +246,3 @@ def write_levels(levels, path):
             writer.writerow([level.load, level.load_class, level.state,
                              f"{level.transistor:.7g}", f"{level.model:.7g}",
                              f"{level.error_mv:.4f}"])
-
-
-def table(levels):
-    rows = [f"{'load':<15}{'state':<12}{'transistor V':>14}{'model V':>12}{'error mV':>10}"]
-    for level in levels:
-        rows.append(f"{level.load:<15}{level.state:<12}{level.transistor:>14.6f}"
-                    f"{level.model:>12.6f}{level.error_mv:>10.3f}")
-    return "\n".join(rows)

@@ -122,8 +122,18 @@ def write(parsed, raws, out, figures):
     return path
 
 
-def write_dc(title, levels, listing, figures, out):
+def level_table(levels):
+    """Settled level of transistor and model in every load and state."""
+    rows = [f"{'load':<15}{'state':<12}{'transistor V':>14}{'model V':>12}{'error mV':>10}"]
+    for level in levels:
+        rows.append(f"{level.load:<15}{level.state:<12}{level.transistor:>14.6f}"
+                    f"{level.model:>12.6f}{level.error_mv:>10.3f}")
+    return "\n".join(rows)
+
+
+def write_dc(title, levels, figures, out):
     """dc_report.md and dc_levels.png of one comparison."""
+    listing = level_table(levels)
     dc_plot(levels, title, out / "dc_levels.png")
     (out / "dc_report.md").write_text(
         f"# {title}, settled levels\n\n"
