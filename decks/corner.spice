@@ -3,8 +3,8 @@
 * corner.spice    I-V sweeps, admittance, charge check and V-t of one corner
 * ------------------------------------------------------------------------------
 
-.lib ${PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice ${PROCESS}
-.include ${NETLIST}
+.lib "${PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice" ${PROCESS}
+.include "${NETLIST}"
 .temp ${TEMP}
 ${OPTIONS}
 

@@ -6,8 +6,8 @@
 * copies would be solved again at every point of the I-V sweep, which at ff
 * costs more than loading the models a second time.
 
-.lib ${PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice ${PROCESS}
-.include ${NETLIST}
+.lib "${PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice" ${PROCESS}
+.include "${NETLIST}"
 .temp ${TEMP}
 ${OPTIONS}
 

@@ -118,7 +118,7 @@ def test_deck_places_three_copies():
     buffer = pinmap.load(CASES / "drv18.pinmap.json")
     table = corners.load()
     deck = bench.corner_deck(buffer, CASES / "drv18.spice", table[1], table, FIXTURES)
-    assert ".lib " in deck and "sky130.lib.spice ss" in deck
+    assert ".lib " in deck and "sky130.lib.spice\" ss" in deck
     assert "Vrail    rail  0  1.62" in deck
     assert deck.count(f" {buffer.subckt}\n") == 3
     assert "dc Vsweep -2.34 4.32 0.005" in deck
@@ -274,3 +274,10 @@ def test_sample_vt_table_matches_a_second_simulation(tt_run):
             assert np.max(np.abs(between - np.interp(middles, time, pad))) < 0.5e-3
             swing = abs(pad[-1] - pad[0])
             assert swing > 0.4 and (pad[-1] > pad[0]) == (edge == "rising")
+
+
+@pytest.mark.parametrize("line", ["Warning: source stepping failed",
+                                  "Error: no such vector v(pad)"])
+def test_failed_operating_point_lines_are_errors(line):
+    assert bench.ERROR_LINE.search(line)
+    assert not bench.ERROR_LINE.search("Note: Dynamic gmin stepping completed")

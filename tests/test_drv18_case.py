@@ -22,7 +22,6 @@ STATES  = ("drive_high", "drive_low", "high_z")
 def test_pinmap_matches_netlist():
     buffer = pinmap.load(PINMAP)
     pinmap.check_netlist(buffer, NETLIST)
-    assert pinmap.subckt_ports(NETLIST.read_text(), "drv18") == ["1", "2", "3", "4", "5"]
 
 
 GARBLES = {
@@ -68,13 +67,6 @@ def test_truncated_and_missing_pinmap_refused(tmp_path):
         pinmap.load(path)
     with pytest.raises(FrivetError, match="absent.pinmap.json"):
         pinmap.load(tmp_path / "absent.pinmap.json")
-
-
-def test_subckt_ports_continued_line():
-    text = "* title\n.SUBCKT Buf 7 3\n+ 9 params: w=1\nX1 7 3 9 9 cell\n.ends\n"
-    assert pinmap.subckt_ports(text, "buf") == ["7", "3", "9"]
-    with pytest.raises(FrivetError, match="no .subckt drv18"):
-        pinmap.subckt_ports("* title\n.subckt other 1 2\n.ends\n", "drv18")
 
 
 # ---- Pad state limits ----------------------------------------------------------
@@ -132,6 +124,17 @@ def pad_currents(tmp_path_factory):
 @pytest.mark.parametrize("state", STATES)
 def test_vector_gives_its_pad_state(pad_currents, state):
     assert discover.pad_state(pad_currents[state], state) == state
+
+
+@pytest.mark.ngspice
+def test_pass_currents_match_a_second_simulation(pad_currents, tmp_path):
+    found = discover.find(NETLIST, corners.load(), tmp_path)
+    port = {name: pin for pin, name in found.pinmap.pins.items()}
+    for state in STATES:
+        vector = found.pinmap.vectors[state]
+        levels = tuple(vector[port[free]] for free in found.table.free)
+        current = found.table.currents[levels][found.pinmap.pins["PAD"]]
+        assert current == pytest.approx(pad_currents[state], rel=1e-4, abs=1e-11)
 
 
 @pytest.mark.ngspice

@@ -2,10 +2,16 @@
 # test_model.py    [Notes] of the written model
 # ------------------------------------------------------------------------------
 
+from dataclasses import replace
 from types import SimpleNamespace
 
-from frivet import corners, model
+import pytest
+
+from frivet import FrivetError, corners, model, pinmap
 from frivet.extract import CComp
+from conftest import CASES
+
+BUFFER = pinmap.load(CASES / "drv18.pinmap.json")
 
 
 def fake_corners():
@@ -15,7 +21,7 @@ def fake_corners():
 def test_notes_state_the_method():
     raws = fake_corners()
     fits = [CComp(40e-15, 0.001, 39.8e-15, -0.005, 0.2)] * 3
-    text = model.notes(fits, raws, "drv18")
+    text = model.notes(fits, raws, "drv18", BUFFER, True)
     assert "up to 1.62 V, the lowest rail" in text
     assert "trapezoid rule" in text
     assert "less the 3-stated DC current" in text
@@ -27,6 +33,35 @@ def test_notes_warn_of_band_spread_just_past_the_limit():
     raws = fake_corners()
     inside = CComp(40e-15, 0.0999, 40e-15, 0.0, 0.0)
     past = CComp(40e-15, 0.1001, 40e-15, 0.0, 0.0)
-    text = model.notes([inside, past, inside], raws, "drv18")
+    text = model.notes([inside, past, inside], raws, "drv18", BUFFER, True)
     assert text.count("Warning") == 1
     assert "drv18 ss spreads by 10.0 %" in text
+
+
+def test_notes_name_the_pins_and_every_held_input():
+    held = replace(BUFFER, ports=BUFFER.ports + ["6", "7"],
+                   pins={**BUFFER.pins, "IN_6": "6", "IN_7": "7"},
+                   held={"IN_6": 1}, dont_care=["IN_7"])
+    text = "\n".join(model.pin_notes(held, True))
+    assert "found by the netlist pass" in text and "PAD 2" in text
+    assert "Input IN_6 (port 6) reaches devices but changes no pad state, and is held " \
+           "at 1 in every run as given with --hold." in text
+    assert "Input IN_7 (port 7) reaches no device and is held low" in text
+    given = "\n".join(model.pin_notes(held, False))
+    assert "read from a given pin map" in given and "as given in the pin map" in given
+
+
+def test_pair_and_long_pin_names_refused_before_the_corners():
+    model.check_buildable(BUFFER)
+    pair = replace(BUFFER, pins={"VCC": "5", "GND": "3", "A": "4", "OE": "1", "PAD_P": "2",
+                                 "PAD_N": "6"}, ports=BUFFER.ports + ["6"], complement="PAD_N")
+    with pytest.raises(FrivetError, match="a pair \\(PAD_P, PAD_N\\) is not modelled yet"):
+        model.check_buildable(pair)
+    for port, passes in (("pad_1", True), ("pad_12", False)):
+        named = replace(BUFFER, pins={**BUFFER.pins, "PAD": port},
+                        ports=[port if p == "2" else p for p in BUFFER.ports])
+        if passes:
+            model.check_buildable(named)
+        else:
+            with pytest.raises(FrivetError, match="no IBIS pin name"):
+                model.check_buildable(named)

@@ -43,3 +43,29 @@ def test_garbled_json_fails(tmp_path):
     path.write_text('{"cell": "drv18", ')
     with pytest.raises(FrivetError):
         pinmap.load(path)
+
+
+@pytest.mark.parametrize("change", [
+    lambda t: t.update(dont_care=["A"]),
+    lambda t: t.update(dont_care=["IN_9"]),
+    lambda t: (t["ports"].append("6"), t["pins"].update(IN_6="6"),
+               t["held"].update(IN_6=1), t.update(dont_care=["IN_6"])),
+])
+def test_bad_dont_care_fails(tmp_path, change):
+    with pytest.raises(FrivetError, match="don't-care"):
+        pinmap.load(variant(tmp_path, change))
+
+
+def test_saved_map_reads_back_equal(tmp_path):
+    def extra(table):
+        table["ports"] += ["6", "7"]
+        table["pins"].update(IN_6="6", IN_7="7")
+        table["held"] = {"IN_6": 1}
+        table["dont_care"] = ["IN_7"]
+
+    buffer = pinmap.load(variant(tmp_path, extra))
+    path = tmp_path / "saved.pinmap.json"
+    pinmap.save(buffer, path)
+    assert pinmap.load(path) == buffer
+    assert '"drive_high": {"A": 1, "OE": 1}' in path.read_text()
+    assert buffer.levels("drive_low") == {"A": 0, "OE": 1, "IN_6": 1, "IN_7": 0}

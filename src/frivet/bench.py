@@ -38,7 +38,8 @@ EDGE_MATCH    = 1e-15
 EDGE_STATES   = {"rising": ("drive_low", "drive_high"), "falling": ("drive_high", "drive_low")}
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|doanalyses:"
-                        r"|no such vector|unknown subckt|could not find|timestep too small",
+                        r"|no such vector|unknown subckt|could not find|timestep too small"
+                        r"|source stepping failed",
                         re.IGNORECASE)
 STATE_SUFFIX = {"drive_low": "low", "drive_high": "high", "high_z": "hiz"}
 
@@ -100,11 +101,13 @@ def run_ngspice(folder, deck_text, outputs, done_mark=None, deck_name="deck.spic
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
 
+    errors = [line.strip() for line in log.splitlines() if ERROR_LINE.search(line)]
     if result.returncode != 0:
-        raise FrivetError(f"ngspice exited with {result.returncode} in {folder} (see run.log)")
-    for line in log.splitlines():
-        if ERROR_LINE.search(line):
-            raise FrivetError(f"ngspice reported '{line.strip()}' in {folder}")
+        said = f", first error '{errors[0]}'" if errors else ""
+        raise FrivetError(f"ngspice exited with {result.returncode} in {folder}{said} "
+                          "(see run.log)")
+    if errors:
+        raise FrivetError(f"ngspice reported '{errors[0]}' in {folder}")
     if done_mark and done_mark not in log:
         raise FrivetError(f"ngspice stopped before the end of its deck in {folder}")
     for name in outputs:

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# cli.py    frivet model and frivet compare
+# cli.py    frivet pins, model and compare
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -10,6 +10,7 @@ from pathlib import Path
 
 from frivet import FrivetError, ROOT, __version__
 from frivet import corners as corner_table
+from frivet import pinmap as pinmaps
 
 
 def commit():
@@ -24,6 +25,35 @@ def commit():
     return head + ("+changes" if dirty else "")
 
 
+# ---- frivet pins ---------------------------------------------------------------
+
+def holds(pairs):
+    """--hold NAME=LEVEL arguments as a port-to-level table."""
+    levels = {}
+    for pair in pairs or []:
+        name, _, level = pair.partition("=")
+        if not name or level not in ("0", "1"):
+            raise FrivetError(f"--hold {pair}: give a port and a level, as PORT=0 or PORT=1")
+        if name in levels:
+            raise FrivetError(f"--hold {pair}: port {name} is given twice")
+        levels[name] = int(level)
+    return levels
+
+
+def command_pins(args):
+    from frivet import discover
+
+    netlist = Path(args.netlist)
+    out = Path(args.out) if args.out else Path("build/pins") / netlist.stem
+    found = discover.find(netlist, corner_table.load(args.corners), out, holds(args.hold))
+    print(pinmaps.dumps(found.pinmap))
+    print(discover.truth_table(found.structure, found.table, found.pinmap))
+    if args.write:
+        pinmaps.save(found.pinmap, Path(args.write))
+        print(f"pin map written to {args.write}", file=sys.stderr)
+    return 0
+
+
 # ---- frivet model --------------------------------------------------------------
 
 def command_model(args):
@@ -31,12 +61,16 @@ def command_model(args):
 
     started = time.monotonic()
     netlist = Path(args.netlist)
-    pinmap = Path(args.pinmap) if args.pinmap else netlist.with_suffix(".pinmap.json")
     out = Path(args.out) if args.out else Path("build/models") / netlist.stem
+    if args.pinmap and args.hold:
+        raise FrivetError("--hold sets inputs for the netlist pass, which --pinmap replaces; "
+                          "give the held levels in the pin map")
 
-    written = modelling.build(netlist, pinmap, out, corner_table.load(args.corners),
+    written = modelling.build(netlist, Path(args.pinmap) if args.pinmap else None, out,
+                              corner_table.load(args.corners),
                               command=" ".join(["frivet model", *sys.argv[2:]]),
-                              revision=commit(), loads_path=args.loads)
+                              revision=commit(), loads_path=args.loads,
+                              holds=holds(args.hold))
     for path in written:
         print(path)
     print(f"model   {netlist.stem} written in {time.monotonic() - started:.1f} s",
@@ -85,12 +119,24 @@ def parser():
 
     model = commands.add_parser("model", help="characterise a buffer and write its IBIS file")
     model.add_argument("netlist", help="flat .subckt of the buffer")
-    model.add_argument("--pinmap", help="pin map (default: NETLIST with .pinmap.json)")
+    model.add_argument("--pinmap", help="pin map to use instead of the netlist pass")
+    model.add_argument("--hold", action="append", metavar="PORT=LEVEL",
+                       help="level of an input that changes no pad state (repeatable)")
     model.add_argument("--out", help="output folder (default: build/models/NAME)")
     model.add_argument("--corners", help="corner table (default: corners.toml)")
     model.add_argument("--loads", help="load list holding the two fixtures "
                        "(default: tests/cases/loads.toml)")
     model.set_defaults(run=command_model)
+
+    pins = commands.add_parser("pins", help="find the rails, pads, inputs and vectors of a "
+                               "buffer and print its pin map and truth table")
+    pins.add_argument("netlist", help="flat .subckt of the buffer")
+    pins.add_argument("--hold", action="append", metavar="PORT=LEVEL",
+                      help="level of an input that changes no pad state (repeatable)")
+    pins.add_argument("--write", metavar="FILE", help="also write the pin map to FILE")
+    pins.add_argument("--out", help="run folder (default: build/pins/NAME)")
+    pins.add_argument("--corners", help="corner table (default: corners.toml)")
+    pins.set_defaults(run=command_pins)
 
     compare = commands.add_parser("compare", help="settled levels, or with --tran crossing "
                                   "times, of the model against the transistors in the "

@@ -62,14 +62,14 @@ def setting(corners, supply_class, corner_name=None, netlist=None, out=None):
                    if not environment.get(key)]
         if missing:
             raise FrivetError(f"SIGNOFF_CORNER is set but {', '.join(missing)} is not")
-        header = f".include {environment['SIGNOFF_HEADER']}"
+        header = '.include "{}"'.format(environment["SIGNOFF_HEADER"])
         netlist = Path(environment["SIGNOFF_NETLIST"])
         out = Path(environment["SIGNOFF_DIR"])
     else:
         if netlist is None:
             raise FrivetError("outside signoff, give the transistor netlist with --netlist")
         rail = corner.rail(supply_class)
-        header = (f".lib {pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice "
+        header = (f'.lib "{pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice" '
                   f"{corner.process}\n.temp {corner.temp:g}")
         netlist = Path(netlist).resolve()
         out = Path(out or f"build/compare/{corner.name}")
@@ -96,7 +96,7 @@ def case_name(load, state):
 
 def transistor_deck(pinmap, loads, setting):
     lines = [f"* frivet dc comparison, transistors, {pinmap.cell} {setting.corner.name}",
-             setting.header, f".include {setting.netlist}", OPTIONS, "",
+             setting.header, f'.include "{setting.netlist}"', OPTIONS, "",
              f"Vrail rail 0 {setting.rail:g}"]
 
     for load, state in cases(loads):

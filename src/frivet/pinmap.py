@@ -3,11 +3,11 @@
 # ------------------------------------------------------------------------------
 
 import json
-import re
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from frivet import FrivetError
+from frivet import netlist as netlists
 
 STATES = ("drive_high", "drive_low", "high_z")
 
@@ -26,6 +26,7 @@ class PinMap:
     vectors:      dict[str, dict[str, int]]
     held:         dict[str, int]
     complement:   str | None
+    dont_care:    list[str] = field(default_factory=list)
 
     @property
     def pads(self):
@@ -36,8 +37,9 @@ class PinMap:
         return [name for name in self.pins if name not in ("VCC", "GND", *self.pads)]
 
     def levels(self, state):
-        """Logic level of every input in a state, held inputs included."""
-        levels = dict(self.held)
+        """Logic level of every input in a state, held inputs and don't-cares included."""
+        levels = {name: 0 for name in self.dont_care}
+        levels.update(self.held)
         levels.update(self.vectors[state])
         return levels
 
@@ -56,7 +58,8 @@ def load(path):
             data=table["data"], enable=table["enable"],
             enable_sense=table["enable_sense"], polarity=table["polarity"],
             vectors={state: dict(table["vectors"][state]) for state in STATES},
-            held=dict(table.get("held", {})), complement=table.get("complement"))
+            held=dict(table.get("held", {})), complement=table.get("complement"),
+            dont_care=list(table.get("dont_care", [])))
     except (KeyError, TypeError, ValueError) as error:
         raise FrivetError(f"{path}: pin map field missing or malformed: {error}") from error
 
@@ -64,33 +67,36 @@ def load(path):
     return pinmap
 
 
-def subckt_ports(text, name):
-    """Port names on the .subckt line of NAME, continuation lines joined."""
-    joined = re.sub(r"\n\s*\+", " ", text)
-    for line in joined.splitlines():
-        fields = line.split()
-        if len(fields) < 2 or fields[0].lower() != ".subckt":
-            continue
-        if fields[1].lower() != name.lower():
-            continue
-        ports = []
-        for field in fields[2:]:
-            if "=" in field or field.lower() == "params:":
-                break
-            ports.append(field)
-        return ports
-    raise FrivetError(f"no .subckt {name} in the netlist")
+def save(pinmap, path):
+    """Pin map as JSON, written whole or not at all."""
+    check(pinmap, path)
+    path = Path(path)
+    temporary = path.with_name(path.name + ".partial")
+    temporary.write_text(dumps(pinmap))
+    temporary.replace(path)
+
+
+def dumps(pinmap):
+    """JSON text of a pin map, one field per line and one line per vector."""
+    table = asdict(pinmap)
+    lines = []
+    for key, value in table.items():
+        if key == "vectors":
+            states = [f'    "{state}": {json.dumps(levels)}' for state, levels in value.items()]
+            lines.append(f'  "vectors": {{\n' + ",\n".join(states) + "\n  }")
+        else:
+            lines.append(f'  "{key}": {json.dumps(value)}')
+    return "{\n" + ",\n".join(lines) + "\n}\n"
 
 
 def check_netlist(pinmap, netlist):
     """The pin map's ports are the subcircuit's, in the same order."""
-    try:
-        text = netlist.read_text()
-    except OSError as error:
-        raise FrivetError(f"cannot read {netlist}: {error}") from error
-    ports = subckt_ports(text, pinmap.subckt)
-    if ports != pinmap.ports:
-        raise FrivetError(f"{netlist}: .subckt {pinmap.subckt} has ports {ports}, "
+    read = netlists.read(netlist)
+    if read.subckt.lower() != pinmap.subckt.lower():
+        raise FrivetError(f"{netlist}: the netlist holds .subckt {read.subckt}, the pin map "
+                          f"names {pinmap.subckt}")
+    if read.ports != pinmap.ports:
+        raise FrivetError(f"{netlist}: .subckt {pinmap.subckt} has ports {read.ports}, "
                           f"the pin map lists {pinmap.ports}")
 
 
@@ -123,6 +129,12 @@ def check(pinmap, source):
     for name, level in pinmap.held.items():
         if name not in inputs or name in (pinmap.data, pinmap.enable) or not is_level(level):
             raise FrivetError(f"{source}: held input {name} = {level!r}")
+    for name in pinmap.dont_care:
+        if name not in inputs or name in (pinmap.data, pinmap.enable, *pinmap.held):
+            raise FrivetError(f"{source}: don't-care input {name} is not an input apart "
+                              "from the data, the enable and the held inputs")
+    if pinmap.complement not in (None, "PAD_N"):
+        raise FrivetError(f"{source}: complement {pinmap.complement!r}, a pair's is PAD_N")
 
     for state in STATES:
         levels = pinmap.levels(state)

@@ -117,6 +117,11 @@ def write(parsed, raws, out, figures):
 
     lines += ["", "## 4. Notes of the IBIS file", "", parsed.notes, ""]
 
+    if figures.get("truth"):
+        lines += ["## 5. Netlist pass", "",
+                  "The pin map was found from the confirmed pad states below.", "",
+                  "```", figures["truth"], "```", ""]
+
     path = out / "report.md"
     path.write_text("\n".join(lines))
     return path

@@ -82,7 +82,7 @@ def control(vectors, output):
 def transistor_deck(pinmap, loads, setting):
     """Every load and both input edges on the transistor netlist, one transient."""
     lines = [f"* frivet transient comparison, transistors, {pinmap.cell} "
-             f"{setting.corner.name}", setting.header, f".include {setting.netlist}",
+             f"{setting.corner.name}", setting.header, f'.include "{setting.netlist}"',
              OPTIONS, "", f"Vrail rail 0 {setting.rail:g}"]
     runs = {}
     for load in loads:
