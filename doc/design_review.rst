@@ -38,8 +38,8 @@ repository, or the part that will cover it.
      - The ``clamp_subtraction_skipped`` fault in CI. Before the driven
        replay check of finding W5 existed, the fault moved
        ``dc_error_mv_pull_rail`` of drv18 to 65.2, 71.9 and 28.4 mV at tt, ss
-       and ff. The model build now refuses it (section 3). drv33 is not drawn
-       (``todo:drv33``).
+       and ff. The model build now refuses it (Frivet method, section 4). drv33 is
+       drawn, but its model is not built (``todo:drv33``).
    * - 3
      - ``fixture_error_mv`` failed without a fault, from coefficients solved at
        sparse rows and a ringing recursion.
@@ -63,7 +63,7 @@ repository, or the part that will cover it.
      - high
      - ``frivet model`` stops at the IBIS file, DC and transient benches are
        separate.
-     - Timed on 2 cores in ``doc/method.rst`` section 7, with the
+     - Timed on 2 cores in Frivet method, section 8.4, with the
        ``drv18_tran`` bench and the whole CI run.
    * - 6
      - The sweep did not reach the pad voltages that the min column's
@@ -77,10 +77,14 @@ repository, or the part that will cover it.
        legs of a pair.
      - medium
      - Either diffusion terminal counts, names come from behaviour.
-     - Not covered yet. The netlist pass is pending (``todo:netlist_pass``).
-       drv18's ports are in a non-obvious order, and
-       ``test_reordered_ports_refused_against_netlist`` refuses a pin map that
-       disagrees with the subcircuit.
+     - ``test_pad_on_a_source_terminal_is_found``,
+       ``test_names_come_from_behaviour_not_port_order``,
+       ``test_pair_legs_named_by_behaviour`` (pads given in both orders) and
+       the ngspice cases ``test_variant[pad_on_source]``,
+       ``test_variant[ports_permuted]`` and
+       ``test_variant[pair_equal_legs_reversed]``. The three test buffers,
+       each with its ports in a non-obvious order, are recovered by
+       ``test_test_buffer_recovered``.
    * - 8
      - A high-Z pad on a series or shunt load floats on leakage.
      - medium
@@ -125,8 +129,11 @@ of each fix is carried by a pending row.
      - An input is a don't-care only when it reaches no device. Any other
        input that changes no pad state stops the pass unless its level is
        given, and the level is recorded in the pin map and in [Notes].
-     - Not covered yet (``todo:netlist_pass:strength_inputs``). The pin map
-       already refuses a held level on the data or enable input
+     - ``test_strength_input_stops_with_its_name_and_is_held_when_given``,
+       the ngspice cases ``test_variant[strength_input]`` (stops naming the
+       port) and ``test_variant[strength_input_held]`` (recorded in the pin
+       map), and ``test_notes_name_the_pins_and_every_held_input`` ([Notes]).
+       The pin map refuses a held level on the data or enable input
        (``test_garbled_pinmap_refused[held_enable]``).
 
 3. Findings of this work
@@ -228,7 +235,7 @@ small script.
      - low
      - None. The stack is an ordinary CMOS state and the result agrees under
        every solver option tried, so the circuit is left as it is.
-     - Timed in ``doc/method.rst`` section 6. ``frivet model`` took 55.2 s
+     - Timed in Frivet method, section 8.4. ``frivet model`` took 55.2 s
        and 49.3 s on 2 cores against a budget of 60 s, and 60.1 s at an
        earlier commit.
 
@@ -326,13 +333,13 @@ from a fault-hunting review of it.
        second load is slower than a process of its own, and ``frivet model``
        misses its 60 s budget on 2 cores in two of six runs
        (``miss:budget:frivet_model``).
-     - ``frivet model`` timed on 2 cores in ``doc/method.rst`` section 7.4.
+     - ``frivet model`` timed on 2 cores in Frivet method, section 8.4.
    * - T3
      - On 2 cores the pool started tt and ss first, and the ff deck, the
        longest, waited for one of them.
      - low
      - The coldest corner starts first.
-     - ``frivet model`` timed on 2 cores in ``doc/method.rst`` section 7.4.
+     - ``frivet model`` timed on 2 cores in Frivet method, section 8.4.
    * - R1
      - The bench read each output column by its place alone. A ``vt.txt``
        whose two rising pad columns were swapped was read, and "rising into
@@ -357,3 +364,151 @@ V-t column within 0.5 mV of its raw waveform, [Ramp] against a recomputation
 from the raw waveforms, the sourced circuit's own options and temperature,
 the C_comp scaling of the fixture runs with their own solves, and the fault
 patch, which removes the C_comp term alone.
+
+6. Review of the netlist pass
+-----------------------------
+
+A fault-hunting review of the netlist pass wrote 31 netlists that a careful
+user could hand to Frivet, each labelled with what a correct pass gives. They
+stand in ``tests/cases/discovery/review/`` and run in
+``test_variant[review-NAME]``. The first run of the pass gave the labelled
+result on 14 of them. The rows below list what it got wrong and the reasoned
+cases, with the fix and the test that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or the reason for none
+     - Test or run that covers it
+   * - N1
+     - Clamp diodes of the kit (area 100 um2) on drv18's pad gave 1.733 uA of
+       3-stated pad current at tt, between the limits, and the pass stopped.
+       The kit diode holds its series resistance of about 1e-11 ohm on an
+       internal node, whose conductance turns round-off into current. Tighter
+       ``vntol``, ``gmin`` and ``rshunt`` leave the figure unchanged.
+     - high
+     - None in the pass, which reports what ngspice solves. drv33 places its
+       clamps with ``rs_int=0`` and a poly ballast to each rail.
+     - ``test_variant[review-clamp_diodes_on_pad]``, a listed miss
+       (``miss:discovery:clamp_diodes_on_pad``).
+   * - N2
+     - Thick-oxide ESD clamps with tied gates on a 1.8 V pad set the supply
+       class to 3.3 V, and the buffer ran at 3.3 V.
+     - high
+     - Transistors whose gates are tied to a rail drive nothing. They are
+       left out of the pad rule and of the supply class.
+     - ``test_tied_gate_clamps_make_no_pad_and_set_no_class`` and
+       ``test_variant[review-esd_thick_oxide_clamp]``.
+   * - N3
+     - A port named ``0`` (or ``gnd``) is the global ground inside a
+       subcircuit in ngspice. As a data or strength input it was held at 1
+       and recorded so.
+     - high
+     - Such a port is refused unless it is the ground.
+     - ``test_port_named_as_the_global_ground_refused_unless_it_is_ground``
+       and ``test_variant[review-port_zero_input]``,
+       ``[review-port_zero_strength]`` and
+       ``[review-port_zero_strength_held]``.
+   * - N4
+     - A data input through a pass gate held on was taken for a second pad,
+       and gate-tied ESD transistors on a port of their own made it a pad.
+     - medium
+     - A pad needs a driven pfet path to the supply and a driven nfet path
+       to ground. A transistor held on joins its two nets like a resistor.
+     - ``test_input_through_a_pass_gate_held_on_reaches_its_gates``,
+       ``test_pull_up_that_reaches_no_supply_makes_no_pad``,
+       ``test_variant[review-pass_gate_input]`` and
+       ``[review-clamp_port_esd_devices]``.
+   * - N5
+     - A netlist whose path holds spaces failed in ngspice.
+     - medium
+     - Every deck quotes the paths of ``.lib`` and ``.include``.
+     - ``test_variant[review-space_in_name]``.
+   * - N6
+     - A netlist in upper case with named ports, tabs, ``$`` and ``;``
+       comments and ``params:`` after a comment line was found by the pass,
+       and ``frivet model`` then refused the map, because the pin map check
+       read the ports with a second, simpler reader.
+     - medium
+     - The check reads the ports with the netlist reader. The IBIS file name
+       is the cell name in lower case.
+     - ``test_variant[review-syntax_mixed]`` and
+       ``test_pinmap_matches_netlist``.
+   * - N7
+     - ``nfet_01v8_esd`` and the other ESD and 16 V drain transistors were
+       refused as "not a sky130_fd_pr transistor".
+     - low
+     - They are read, and the refusal names the kinds that are.
+     - ``test_variant[review-esd_nfet_01v8_clamp]``.
+   * - N8
+     - A ``.param`` card after the ``.ends`` was an unknown parameter.
+     - low
+     - Every ``.param`` card is resolved before the devices, in any order.
+     - ``test_parameters_resolve_in_any_card_order`` and
+       ``test_variant[review-param_after_use]``.
+   * - N9
+     - A device outside every model bin failed with "ngspice exited with 1".
+     - low
+     - The message quotes ngspice's first error line and names the
+       netlist's instance and line that the error names.
+     - ``test_variant[review-device_off_bins]``.
+   * - N10
+     - A pad current between the limits named neither the run folder nor the
+       other pad states.
+     - low
+     - The refusal names the folder and prints the truth table.
+     - ``test_variant[weak_vector]`` and
+       ``test_variant[review-leak_above_limit]``.
+   * - N11
+     - Reasoned: a pair given to ``frivet model`` would fail with a
+       ``KeyError`` after the pass, and a pad or rail port name longer than 5
+       characters would fail in the IBIS writer after the corner runs.
+     - low
+     - Both are refused before the corner runs.
+     - ``test_pair_and_long_pin_names_refused_before_the_corners``.
+   * - N12
+     - Nfet bodies on a port of their own with the sources on another port
+       (a substrate port) are refused with "no pad", which lists the source
+       port's terminals but does not call it a second ground.
+     - low
+     - None. The refusal holds the label's phrases, but a plainer message is
+       not written.
+     - ``test_variant[review-substrate_port]`` and
+       ``[review-substrate_port_ggnmos]``.
+
+The four cases named for the review hold as shown below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+     - Test
+   * - pad behind a series resistor
+     - found, the walk from a port crosses resistors up to the next port
+     - ``test_pad_behind_a_series_resistor_is_found``,
+       ``test_variant[review-pad_series_resistor]``
+   * - clamp on a separate pad net
+     - refused, the port reaches no transistor gate and is neither input nor
+       pad
+     - ``test_port_on_diffusion_or_diodes_only_is_refused``,
+       ``test_variant[review-clamp_separate_port]``
+   * - enable that 3-states one leg of a pair
+     - refused, no input level 3-states every pad
+     - ``test_pair_that_is_no_complement_stops``,
+       ``test_variant[review-pair_enable_one_leg]``
+   * - body ties on a mid rail
+     - refused, two ground candidates
+     - ``test_two_supply_candidates_refused``,
+       ``test_variant[review-mid_rail_nfet_bodies]``
+
+The drawing of drv33 showed two more points. With the kit's diodes placed
+directly on the rails, the forward clamp current reached 1.9e29 A inside the
+bench's pad sweep at ff, and ngspice found no operating point at -40 C with
+the NOR2 stack node floating. drv33 bounds the clamps with poly ballasts and
+holds the stack node with X15. A run that ends in "source stepping failed"
+now fails (``test_failed_operating_point_lines_are_errors``).

@@ -16,6 +16,10 @@ below.
    * - Stage
      - Module
      - Result
+   * - Netlist pass
+     - ``frivet.netlist``, ``frivet.discover``, ``decks/pins.spice``
+     - rails, pads, inputs, the three confirmed input vectors, polarity and
+       enable sense (the pin map)
    * - Bench
      - ``frivet.bench``, ``decks/corner.spice``, ``decks/vt.spice``
      - raw I-V sweeps, admittance runs, a charge ramp and four V-t runs per
@@ -37,11 +41,113 @@ below.
      - settled levels and crossing times of model and transistors in unseen
        loads, and the model's replay of its own fixtures
 
-The pin map is read from ``NAME.pinmap.json`` beside the netlist, and its
-ports are checked against the subcircuit. The netlist pass that will find it
-from the netlist graph is not built yet.
+The netlist pass finds the pin map, so a netlist is characterised with no
+pin setup. A given pin map replaces it, and its ports are then checked
+against the subcircuit.
 
-2. Bench
+2. Netlist pass
+---------------
+
+2.1 Graph pass
+~~~~~~~~~~~~~~
+
+The netlist pass finds the pin map from the netlist, so no pin setup file is
+given. ``frivet.netlist`` reads the one flat ``.subckt`` of the file, with
+continuation lines, inline comments, ``.param`` cards and expressions in
+braces or quotes, into a ``networkx`` graph whose nodes are nets and devices
+and whose edges are device terminals. Only X instances of the sky130_fd_pr
+transistors, junction diodes and resistors are read. Every refusal names the
+file and the line: no ``.subckt`` or more than one, another device, a node
+count that does not fit the device, a parameter with no value or an
+expression that cannot be read. A transistor's width is W times its
+multiplier (``m``), because W is the total width over its ``nf`` fingers.
+
+``frivet.discover`` then finds the parts listed below, in this order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Rule
+     - Refused when
+   * - Supply and ground
+     - the net on every pfet body and the net on every nfet body
+     - either kind has bodies on two nets, or the net is not a port
+   * - Pads
+     - ports on a diffusion terminal (drain or source) of both a pfet and an
+       nfet and on no gate, ranked by the width of the devices on them
+     - no port qualifies, or more than two do and a clamp diode does not
+       single out one or two of them
+   * - Inputs
+     - every other port
+     - more than six
+   * - Supply class
+     - the thickest gate oxide among the transistors on a pad (g5v0d10v5
+       gives 3.3 V, 01v8 gives 1.8 V)
+     -
+
+2.2 Confirmation run
+~~~~~~~~~~~~~~~~~~~~
+
+One ngspice process at tt (``decks/pins.spice``) places one copy of the
+buffer per input combination. Each input is tied to the rail or to ground,
+and each pad is held at half the rail by a voltage source. One operating
+point gives the current of every pad in every combination. A pad that sinks
+more than 100 uA drives low, one that sources more than 100 uA drives high,
+and one under 1 uA is high-Z. A current between the two limits stops the
+pass, naming the vector and the pad. An input whose net reaches no device is
+a don't-care and is tied low, and an input given with ``--hold PORT=LEVEL``
+is tied to that level. Neither is combined.
+
+2.3 Decision
+~~~~~~~~~~~~
+
+Names and senses come from the confirmed states, never from port order or
+from the width ranking.
+
+1. The enable is the one input with a level that leaves every pad high-Z in
+   every combination. The other level asserts it, and with it asserted every
+   pad must drive in every combination.
+2. The data input is the one input that changes a pad state while the enable
+   is asserted.
+3. Any other input reaches devices but changes no pad state (a
+   drive-strength or slew-control input). It stops the pass with its port
+   named, and a rerun with its level given builds the model at that level.
+   The level is recorded in the pin map and in [Notes].
+4. For one pad, the polarity is non-inverting when the pad follows the data
+   input. For two pads, ``PAD_P`` is the pad that follows the data input and
+   ``PAD_N`` must be its complement in every enabled combination.
+5. The drive-high, drive-low and 3-state vectors are written from these
+   decisions, with the data input low in the 3-state vector, and each is
+   looked up again in the confirmed states. A vector that does not give its
+   state stops the pass.
+
+Any other pattern (two enables, two data inputs, a pad 3-stated while the
+enable is asserted, two pads that are not complements) stops the pass with
+the truth table printed. The pins are named as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Port
+   * - ``VCC``, ``GND``
+     - supply and ground
+   * - ``PAD`` or ``PAD_P`` and ``PAD_N``
+     - the pad, or the leg that follows the data input and its complement
+   * - ``A``
+     - data input
+   * - ``OE`` or ``OE_N``
+     - enable, active high or active low
+   * - ``IN_PORT``
+     - an input held at a given level or a don't-care
+
+``frivet pins NETLIST`` runs the pass alone and prints the pin map and the
+truth table. ``frivet model NETLIST`` runs it first and writes the map it
+found into the model folder, and ``--pinmap`` replaces it with a given map.
+
+
+3. Bench
 --------
 
 One deck per corner is written from ``decks/corner.spice`` and run by one
@@ -93,7 +199,7 @@ vectors. The input's 50 % crossing is read back from each copy's input and
 must lie within 1 fs of the stimulus. The ramp starts 100 ps into the
 transient, which ends 12 ns after the 50 % crossing, with a maximum step of
 1 ps and ``reltol=1e-5``. Crossing times count from the 50 % crossing and the
-V-t tables from the start of the ramp (section 3.6). A pad waveform whose last nanosecond moves by more than
+V-t tables from the start of the ramp (section 4.6). A pad waveform whose last nanosecond moves by more than
 0.5 mV, a transient that ends short of its stop, a missing vector or a NaN
 fails the run, naming its folder.
 
@@ -104,10 +210,10 @@ sweep, which costs more at ff than loading the models a second time (design
 review T2). The corners start coldest first, because the ff deck is the
 longest.
 
-3. Extraction
+4. Extraction
 -------------
 
-3.1 Error measure
+4.1 Error measure
 ~~~~~~~~~~~~~~~~~
 
 A table value is judged at every raw point as its current error divided by
@@ -115,7 +221,7 @@ the local conductance of the sweep it stands for plus 1 mS. This is the level
 error that a 1 kohm load would see. Every column of every table is held under
 1 mV.
 
-3.2 Clamp tables
+4.2 Clamp tables
 ~~~~~~~~~~~~~~~~
 
 [GND Clamp] holds the 3-stated current up to Vcc_ss, the lowest rail of the
@@ -127,7 +233,7 @@ the end segments, the two tables give the 3-stated sweep from -Vcc_ff to
 Within the rails the 3-stated current is nanoamperes, so the split point is
 invisible against the 1 mS floor.
 
-3.3 Pull tables
+4.3 Pull tables
 ~~~~~~~~~~~~~~~
 
 [Pulldown] is the drive-low sweep less the two clamp tables as played back,
@@ -138,7 +244,7 @@ of the model, pull table and clamps together, then replays its sweep within
 clamps puts their interpolation error into the pull table. Subtracting the raw
 3-stated sweep left 1.9 mV at ff where the two slopes partly cancel.
 
-3.4 Row selection
+4.4 Row selection
 ~~~~~~~~~~~~~~~~~
 
 The three columns of a table share its rows, which are chosen from a grid of
@@ -162,7 +268,7 @@ Pad-relative tables span the whole sweep. Rail-relative tables start at
 Vcc_ss - 2 Vcc_ff and end at 2 Vcc_ff, the widest range that every column's
 sweep holds.
 
-3.5 C_comp
+4.5 C_comp
 ~~~~~~~~~~
 
 C_comp of each corner is Im(Y)/(2 pi f) of the 3-stated pad, averaged over
@@ -174,7 +280,7 @@ swing, and must agree within 5 %. A spread over 10 % across the band at one
 bias is written in [Notes] as a warning. The drain junctions make C vary with
 bias, which is reported but not warned of.
 
-3.6 V-t tables
+4.6 V-t tables
 ~~~~~~~~~~~~~~
 
 Each edge into each fixture gives one [Rising Waveform] or [Falling Waveform]
@@ -192,7 +298,7 @@ so a table starting there would begin off the rest level of the I-V tables
 first and last rows of each table lie at the levels that the I-V tables give
 into its fixture.
 
-3.7 [Ramp]
+4.7 [Ramp]
 ~~~~~~~~~~
 
 [Ramp] gives 20 % to 80 % of the swing over its time, as the IBIS
@@ -202,7 +308,7 @@ that section names, and both fixtures must have the one resistance written
 as R_load (50 ohm). The swing lies between the waveform's first and last
 samples, and each crossing is the last in the edge's direction.
 
-4. IBIS file
+5. IBIS file
 ------------
 
 The file holds [IBIS Ver] 5.1, the header keywords, [Notes] on the method and
@@ -228,7 +334,7 @@ reader, and its C_comp and table sizes are compared with Frivet's. It refuses
 one committed syntax case, which spells reserved words in another case; the
 limit stands on the pending list.
 
-5. Switching coefficients
+6. Switching coefficients
 -------------------------
 
 Ku and Kd of each edge and column are solved from the parsed file, as an IBIS
@@ -251,7 +357,7 @@ source holds the driven state before the edge (Ku 0 and Kd 1 for a rising
 edge), as an IBIS simulator does, so a first row off the rest level of the
 I-V tables shows in the fixture replay.
 
-6. Playback and comparison
+7. Playback and comparison
 --------------------------
 
 ``NAME.playback.spice`` holds one subcircuit per column with ports pad, vcc,
@@ -299,7 +405,7 @@ untimed edges with their swings, and the fixture runs) and overlay plots of
 transistor and model for each load (``plots/tran_LOAD.png``), the fixture
 runs and Ku and Kd.
 
-7. Results on drv18
+8. Results on drv18
 -------------------
 
 The figures of this section come from ``frivet model tests/cases/drv18.spice``
@@ -308,7 +414,7 @@ whose ``drv18_dc`` and ``drv18_tran`` benches run ``frivet compare`` at each
 corner. Commit 30706e4 gave the same figures. The wall times were measured on 2 cores (``taskset -c 0,1``) at the
 commits named in their table.
 
-7.1 Settled levels
+8.1 Settled levels
 ~~~~~~~~~~~~~~~~~~
 
 The settled level errors of the model against the transistors are listed
@@ -342,7 +448,7 @@ figure is 15 mV.
 The worst cases sit on the 1 kohm load, the weakest one, whose level error
 the 1 mV measure bounds.
 
-7.2 Tables and C_comp
+8.2 Tables and C_comp
 ~~~~~~~~~~~~~~~~~~~~~
 
 [Pulldown] holds 60 rows, [Pullup] 52, [GND Clamp] 32 and [POWER Clamp] 42.
@@ -402,7 +508,7 @@ The extraction gave the C_comp and [Ramp] figures below.
 The least determinant of the two-fixture system is 0.868 of the larger
 diagonal product, at ff on the falling edge.
 
-7.3 Crossing times and fixture replay
+8.3 Crossing times and fixture replay
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The timing figures of each class and the fixture figure are listed below.
@@ -476,7 +582,7 @@ and ff, each worst at twice C_comp. The timing ratios of the series R and
 shunt C classes stay within their bound with the fault (0.80 at most, shunt C
 at ff), so the fixture figure is the one that catches it.
 
-7.4 Wall times
+8.4 Wall times
 ~~~~~~~~~~~~~~
 
 The wall times on 2 cores are listed below against the budgets of the plan.

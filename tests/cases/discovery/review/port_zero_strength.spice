@@ -1,0 +1,28 @@
+* port_zero_strength discovery case, sky130A, 1.8 V class
+* ------------------------------------------------------------------------------
+* port_zero_strength.spice    strength_input with its strength port named 0
+* ------------------------------------------------------------------------------
+* Port 0 switches a second pull-down leg, as port 6 of strength_input does.
+
+.subckt port_zero_strength 1 2 3 4 5 0
+
+X1   2   n1  5   5   sky130_fd_pr__pfet_01v8      w=80   l=0.15  nf=8
+X2   2   n2  3   3   sky130_fd_pr__nfet_01v8      w=26   l=0.15  nf=4
+
+X3   n3  1   5   5   sky130_fd_pr__pfet_01v8_hvt  w=2    l=0.15  nf=2
+X4   n3  1   3   3   sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  nf=2
+
+X5   n1  4   5   5   sky130_fd_pr__pfet_01v8_hvt  w=8    l=0.15  nf=2
+X6   n1  1   5   5   sky130_fd_pr__pfet_01v8_hvt  w=8    l=0.15  nf=2
+X7   n1  4   n4  3   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15  nf=2
+X8   n4  1   3   3   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15  nf=2
+
+X9   n5  4   5   5   sky130_fd_pr__pfet_01v8_lvt  w=5.4  l=0.35  nf=2
+X10  n2  n3  n5  5   sky130_fd_pr__pfet_01v8_lvt  w=5.4  l=0.35  nf=2
+X11  n2  4   3   3   sky130_fd_pr__nfet_01v8_lvt  w=1.3  l=0.15  nf=2
+X12  n2  n3  3   3   sky130_fd_pr__nfet_01v8_lvt  w=1.3  l=0.15  nf=2
+
+X13  2   n2  n6  3   sky130_fd_pr__nfet_01v8      w=13   l=0.15  nf=2
+X14  n6  0   3   3   sky130_fd_pr__nfet_01v8      w=13   l=0.15  nf=2
+
+.ends port_zero_strength

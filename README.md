@@ -32,15 +32,28 @@ Every package was served by PyPI, so nothing stands in for a missing one.
 ## 2. The model
 
 `make model` runs `frivet model tests/cases/drv18.spice` and writes the
-model to `build/models/drv18/`, which then holds the files listed below.
+model to `build/models/drv18/`. No pin setup is given. The netlist pass first
+finds the rails, the pad and the inputs from the netlist graph and confirms
+the drive-high, drive-low and 3-state vectors in one ngspice run at tt. The
+folder then holds the files listed below.
 
 | File | Contents |
 |---|---|
 | `drv18.ibs` | IBIS 5.1 file with typ, min and max columns |
 | `drv18.playback.spice` | the parsed I-V tables and C_comp as ngspice B-source subcircuits |
-| `drv18.pinmap.json` | the pin map the model was built from |
-| `report.md`, `plots/` | corner runs, C_comp, table sizes and errors, I-V and V-t plots, Ku and Kd |
-| `runs/CORNER/` | each corner's decks, log and raw results |
+| `drv18.pinmap.json` | the pin map the model was built from, as the netlist pass found it |
+| `report.md`, `plots/` | corner runs, C_comp, table sizes and errors, I-V and V-t plots, Ku and Kd, the netlist pass's truth table |
+| `runs/pins/`, `runs/CORNER/` | the netlist pass's deck, log and pad currents, and each corner's decks, log and raw results |
+
+The netlist pass alone is run by `frivet pins`, which prints the pin map and
+the truth table of pad states behind it. An input that reaches devices but
+changes no pad state (a drive-strength input, say) stops the pass with its
+port named, and its level is then given with `--hold PORT=LEVEL`, to `frivet
+pins` and `frivet model` alike. A held level is recorded in the pin map and in
+the IBIS file's [Notes]. `frivet model --pinmap FILE` builds from a given pin
+map instead.
+
+    .venv/bin/frivet pins tests/cases/drv33.spice
 
 The model is compared with the transistors at one corner by `frivet
 compare`, which signoff runs at every corner. Without `--tran` it compares
