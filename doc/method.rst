@@ -146,6 +146,44 @@ the truth table printed. The pins are named as listed below.
 truth table. ``frivet model NETLIST`` runs it first and writes the map it
 found into the model folder, and ``--pinmap`` replaces it with a given map.
 
+2.4 Test buffers
+~~~~~~~~~~~~~~~~
+
+The pass recovers the labelled pin map of each of the three test buffers
+(``test_test_buffer_recovered``). ``frivet pins tests/cases/NAME.spice`` at
+commit dafdaa1 printed the truth tables below, the pad current being positive
+into the pad. Each column head gives the port and the pin found on it.
+
+::
+
+   truth table of drv18, pads held at 0.9 V, current into the pad
+   1 (OE)   4 (A)    | 2 (PAD)
+   0        0        | high_z       -5.082e-10 A
+   0        1        | high_z       -5.082e-10 A
+   1        0        | drive_low      +0.01176 A
+   1        1        | drive_high     -0.01207 A
+
+::
+
+   truth table of drv33, pads held at 1.65 V, current into the pad
+   1 (A)     5 (OE_N)  | 3 (PAD)
+   0         0         | drive_high     -0.01294 A
+   0         1         | high_z       +3.021e-11 A
+   1         0         | drive_low      +0.02055 A
+   1         1         | high_z       +3.021e-11 A
+
+::
+
+   truth table of pair18, pads held at 0.9 V, current into the pad
+   1 (OE)     4 (A)      | 2 (PAD_N)                6 (PAD_P)
+   0          0          | high_z       -2.479e-10 A  high_z       -2.479e-10 A
+   0          1          | high_z       -2.479e-10 A  high_z       -2.479e-10 A
+   1          0          | drive_high    -0.006034 A  drive_low     +0.009062 A
+   1          1          | drive_low     +0.009062 A  drive_high    -0.006034 A
+
+The drive currents of the buffers, their sizing and their gate edge times are
+given in the datasheet of the test buffers (Test buffers, sections 3 to 5).
+
 
 3. Bench
 --------

@@ -368,7 +368,7 @@ def truth_table(found, table, pinmap=None):
     header = "".join(f"{label(port):<{width}}" for port in inputs) + "| " + \
         "".join(f"{label(pad):<25}" for pad in found.pads)
     lines = [f"truth table of {found.netlist.subckt}, pads held at {table.rail / 2:g} V, "
-             "current into the pad", header]
+             "current into the pad", header.rstrip()]
     for levels, states in table.states.items():
         level = dict(table.fixed)
         level.update(zip(table.free, levels))
