@@ -122,6 +122,15 @@ from the width ranking.
    looked up again in the confirmed states. A vector that does not give its
    state stops the pass.
 
+The last step catches the ``pad_polarity_swapped`` fault, a patch that swaps
+the polarity decision for a single pad. With it the pass stops on drv18 with
+"the drive_high vector leaves PAD (port 2) drive_low", before any model of
+the wrong sense is written. The pin map check refuses a Polarity keyword
+swapped alone. A whole map swapped and given with ``--pinmap`` passes the pin
+map check and is stopped by the IBIS writer after the corner runs. A run of
+``frivet model`` at commit 0b41c9d with such a map stopped with "[Pulldown]:
+the typ column sources -14.6327m A at 205.000m V, inside the rails".
+
 Any other pattern (two enables, two data inputs, a pad 3-stated while the
 enable is asserted, two pads that are not complements) stops the pass with
 the truth table printed. The pins are named as listed below.
@@ -623,9 +632,12 @@ at ff), so the fixture figure is the one that catches it.
 8.4 Wall times
 ~~~~~~~~~~~~~~
 
-The wall times on 2 cores are listed below against the budgets of the plan.
-Each corner deck now carries the V-t runs, whose sourced circuit loads the
-models a second time (design review T2).
+The wall times on 2 cores (``taskset -c 0,1``) are listed below against the
+budgets of the plan. Each corner deck now carries the V-t runs, whose sourced
+circuit loads the models a second time (design review T2). Since commit
+34e497c ``frivet model`` runs the netlist pass before the corners. The times
+of the pass and of the model are those that the commands print, and the
+process wall times measured with ``/usr/bin/time`` follow in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -634,7 +646,17 @@ models a second time (design review T2).
      - Measured
      - Commit
      - Budget
-   * - ``frivet model`` of drv18, 3 corners
+   * - netlist pass of drv18 (``frivet pins tests/cases/drv18.spice``), one
+       ngspice process at tt
+     - 5.3 s, 4.8 s, 4.8 s (5.6 s, 5.1 s, 5.2 s)
+     - 0b41c9d
+     - part of the model's 60 s
+   * - ``frivet model tests/cases/drv18.spice``, netlist pass and 3 corners
+     - 54.4 s, 59.9 s, 57.5 s (55.4 s, 61.1 s, 58.5 s), the pass taking 4.7
+       to 4.9 s of each
+     - 0b41c9d
+     - 60 s
+   * - ``frivet model`` of drv18 from its pin map, 3 corners
      - 50.6 s, 63.6 s, 68.2 s, 56.7 s, 59.6 s, 40.9 s
      - 9edd8f7 (CI), 30706e4, 1a5fd01, 767da4c, ca444e0 (CI), de511a0 (CI)
      - 60 s
@@ -659,9 +681,11 @@ models a second time (design review T2).
      - 9edd8f7, ca444e0, de511a0
      - 35 min
 
-``frivet model`` misses its budget in two of six runs, and the miss stands on
+``frivet model`` misses its budget in two of the six runs from a pin map and
+in one of the three process wall times with the pass, and the miss stands on
 the pending list. The runs spread from 40.9 to 68.2 s with the load on the
-machine. On one core the V-t part of the tt deck takes 14.2 s, of
+machine. The pass adds about 5 s, of which loading the kit's models is most,
+and it cannot overlap the corners, whose decks need its pin map. On one core the V-t part of the tt deck takes 14.2 s, of
 which the transient is 2.5 s and the second load of the models the rest. The
 same circuit as a process of its own takes 9.4 s, but the plan keeps each
 corner in one process.
