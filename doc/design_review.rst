@@ -368,11 +368,11 @@ patch, which removes the C_comp term alone.
 6. Review of the netlist pass
 -----------------------------
 
-A fault-hunting review of the netlist pass wrote 31 netlists that a careful
-user could hand to Frivet, each labelled with what a correct pass gives. They
-stand in ``tests/cases/discovery/review/`` and run in
-``test_variant[review-NAME]``. The first run of the pass gave the labelled
-result on 14 of them. The rows below list what it got wrong and the reasoned
+A fault-hunting review of the netlist pass wrote 30 cases on 27 netlists
+that a careful user could hand to Frivet, each labelled with what a correct
+pass gives. They stand in ``tests/cases/discovery/review/`` and run in
+``test_variant[review-NAME]``. The pass as first built gave the labelled
+result on 14 of them, and after the fixes below on 29. The rows below list what it got wrong and the reasoned
 cases, with the fix and the test that covers each.
 
 .. list-table::

@@ -680,6 +680,10 @@ process wall times measured with ``/usr/bin/time`` follow in parentheses.
      - 417 s, 393 s, 426 s
      - 9edd8f7, ca444e0, de511a0
      - 35 min
+   * - whole CI run with the netlist pass, its tests and the polarity fault
+     - 675 s, ``frivet model`` 63.9 s of it
+     - e6788e9
+     - 35 min
 
 ``frivet model`` misses its budget in two of the six runs from a pin map and
 in one of the three process wall times with the pass, and the miss stands on
