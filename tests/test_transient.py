@@ -8,7 +8,8 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from frivet import FrivetError, compare, corners, ibis, loads, pinmap, timing, transient
+from frivet import (FrivetError, compare, corners, ibis, loads, pinmap, solver, timing,
+                    transient)
 from frivet.bench import EDGE_START, EDGE_WINDOW, EDGE_ZERO, run_ngspice
 from conftest import CASES, require_ngspice
 
@@ -205,26 +206,65 @@ def test_missing_model_folder_is_refused(tmp_path):
 
 # ---- Model into its own fixtures in ngspice ------------------------------------
 
-@pytest.mark.ngspice
-def test_sample_replays_its_fixtures_in_ngspice(tmp_path):
-    # A second simulation of the fixture figure: the committed model at tt
+@pytest.fixture(scope="module")
+def sample_fixture_runs(tmp_path_factory):
+    """The committed model at tt into its own fixtures, played back in ngspice."""
     require_ngspice()
+    folder = tmp_path_factory.mktemp("sample_fixtures")
     buffer = pinmap.load(PINMAP)
     parsed = ibis.read(SAMPLE)
     model = parsed.models[0]
-    where = setting(tmp_path)
+    where = setting(folder)
     solved = transient.coefficient_set(model, "typ")
     text, runs = transient.model_deck(buffer, model, [], where, solved)
-    (tmp_path / "playback.spice").write_text(
+    (folder / "playback.spice").write_text(
         transient.model_library(parsed, model, "typ", "sample"))
-    run_ngspice(tmp_path, text, ["waves.txt"], transient.DONE_MARK)
-    waves = transient.read_waves(tmp_path, runs, with_inputs=False)
+    run_ngspice(folder, text, ["waves.txt"], transient.DONE_MARK)
+    waves = transient.read_waves(folder, runs, with_inputs=False)
+    return buffer, model, where, solved, waves
+
+
+@pytest.mark.ngspice
+def test_sample_replays_its_fixtures_in_ngspice(sample_fixture_runs):
+    # A second simulation of the fixture figure: the committed model at tt
+    _, model, _, _, waves = sample_fixture_runs
     for (edge, number, c_scale), (time, voltage) in waves.items():
         table = getattr(model, edge)[number - 1]
         error, _ = timing.window_error(table.time, table.typ, time, voltage)
         assert error < 2e-3, (edge, number, c_scale)
         # The pad ends where the fixture and the table say
         assert voltage[-1] == pytest.approx(table.typ[-1], abs=1e-3)
+
+
+@pytest.mark.ngspice
+def test_own_solver_follows_the_ngspice_playback_of_the_sample(sample_fixture_runs):
+    buffer, model, where, solved, waves = sample_fixture_runs
+    circuit, runs = transient.solver_circuit(buffer, model, [], where, solved)
+    assert set(runs) == set(waves)
+    own, result = transient.solve_runs(circuit, runs, "own solver")
+    error, key, at = transient.solver_error(own, waves)
+    assert error < 1e-3, (key, at)
+    assert result.iterations.max() < solver.MAX_ITERATIONS
+
+
+def test_solver_circuit_holds_the_runs_of_the_model_deck(tmp_path):
+    buffer = pinmap.load(PINMAP)
+    model = ibis.read(SAMPLE).models[0]
+    solved = transient.coefficient_set(model, "typ")
+    where = setting(tmp_path)
+    _, deck_runs = transient.model_deck(buffer, model, single_ended(), where, solved)
+    circuit, runs = transient.solver_circuit(buffer, model, single_ended(), where, solved)
+    assert runs == deck_runs
+    assert len(circuit.drivers) == len(runs)
+    assert all(run.node in circuit.nodes for run in runs.values())
+
+
+def test_figures_carry_the_solver_error():
+    crossings = [crossing(c, 0.2) for c in transient.CLASSES]
+    fixtures = [transient.Fixture("rising", 1, 1.0, 1e-4, 0.0)]
+    own = transient.Solved(3e-4, ("shunt_3p", "rise"), 1e-10, 1.0, np.ones(3, int))
+    assert transient.figures(crossings, fixtures, own)["solver_error_mv"] == pytest.approx(0.3)
+    assert "solver_error_mv" not in transient.figures(crossings, fixtures)
 
 
 def test_na_c_comp_is_refused():

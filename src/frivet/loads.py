@@ -54,18 +54,19 @@ class Load:
             states.append("high_z")
         return states
 
-    def spice(self, prefix, pad, rail):
-        """Element lines with every node but the pad and ground made unique."""
-        def net(node):
-            if node == "gnd":
-                return "0"
-            if node == "pad":
-                return pad
-            return f"{prefix}_{node}"
+    @staticmethod
+    def net(node, prefix, pad):
+        """Deck net of a load node, every node but the pad and ground made unique."""
+        if node == "gnd":
+            return "0"
+        if node == "pad":
+            return pad
+        return f"{prefix}_{node}"
 
+    def spice(self, prefix, pad, rail):
         lines = []
         for k, element in enumerate(self.elements):
-            a, b = (net(node) for node in element.nodes)
+            a, b = (self.net(node, prefix, pad) for node in element.nodes)
             lines.append(f"{element.kind}{prefix}_{k} {a} {b} {element.spice_value(rail):.6g}")
         return lines
 

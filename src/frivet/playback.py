@@ -59,23 +59,32 @@ def model_subckt(model, column, c_scale=1.0):
     return "\n".join(lines)
 
 
-def coefficient_sources(name, coefficients, zero):
-    """Ku and Kd of one edge as PWL sources on nodes ku_NAME and kd_NAME.
+def coefficient_points(name, coefficients, zero):
+    """Times and values of the Ku and Kd sources of one edge, by node kind.
 
     Each table starts at the start of the stimulus, zero. Until one grid
     step before it the source holds the driven state before the edge, and
     after its end the last value.
     """
-    lines = []
     step = coefficients.time[1] - coefficients.time[0] if len(coefficients.time) > 1 else 0
     if not step > 0:
         raise FrivetError(f"{name}: the switching coefficients hold fewer than 2 points")
+    points = {}
     for node, values, hold in (("ku", coefficients.ku, coefficients.hold[0]),
                                ("kd", coefficients.kd, coefficients.hold[1])):
         if not (np.all(np.isfinite(values)) and np.isfinite(hold)):
             raise FrivetError(f"{node} of {name}: NaN in the switching coefficients")
-        points = [f"{zero + coefficients.time[0] - step:.9g} {hold:.9g}"]
-        points += [f"{zero + t:.9g} {value:.9g}" for t, value in zip(coefficients.time, values)]
+        times = np.concatenate([[zero + coefficients.time[0] - step],
+                                zero + np.asarray(coefficients.time)])
+        points[node] = (times, np.concatenate([[hold], values]))
+    return points
+
+
+def coefficient_sources(name, coefficients, zero):
+    """Ku and Kd of one edge as PWL sources on nodes ku_NAME and kd_NAME."""
+    lines = []
+    for node, (times, values) in coefficient_points(name, coefficients, zero).items():
+        points = [f"{t:.9g} {value:.9g}" for t, value in zip(times, values)]
         lines.append(f"V{node}_{name} {node}_{name} 0 PWL(")
         for k in range(0, len(points), POINTS_PER_LINE):
             last = k + POINTS_PER_LINE >= len(points)

@@ -232,7 +232,7 @@ def fixture_table(fixtures):
 
 
 def write_tran(title, loads, crossings, untimed, fixtures, figures, waves, coefficients,
-               model, column, out):
+               model, column, out, own=None):
     """tran_report.md and the overlay plots of one transient comparison."""
     out = Path(out)
     plots = out / "plots"
@@ -276,10 +276,22 @@ def write_tran(title, loads, crossings, untimed, fixtures, figures, waves, coeff
               "and 2 times its value, each with coefficients solved for that C_comp, and "
               "compared with the table over its window.", "",
               "```", fixture_table(fixtures), "```", "",
-              "## 5. Plots", "",
-              "plots/tran_LOAD.png overlays transistor and model at the observed node of "
-              "each load, plots/fixtures.png the fixture runs, plots/coefficients.png Ku "
-              "and Kd.", ""]
+              "## 5. Own solver", ""]
+    if own is not None:
+        counts = np.bincount(own.iterations)
+        lines += ["The same model, coefficients and loads were stepped by the own solver in "
+                  f"1 ps trapezoidal steps in {own.seconds:.1f} s. Its worst difference from "
+                  f"the ngspice playback is {own.error * 1e3:.4f} mV, on {own.key} at "
+                  f"{own.at * 1e12:.0f} ps from that run's time zero. The Newton iterations "
+                  "per step were as counted below.", "",
+                  "| Iterations | Steps |", "|---|---|"]
+        lines += [f"| {k} | {count} |" for k, count in enumerate(counts) if count]
+    else:
+        lines.append("The own solver was not run.")
+    lines += ["", "## 6. Plots", "",
+              "plots/tran_LOAD.png overlays transistor, ngspice playback and own solver at "
+              "the observed node of each load, plots/fixtures.png the fixture runs, "
+              "plots/coefficients.png Ku and Kd.", ""]
     (out / "tran_report.md").write_text("\n".join(lines))
 
 
@@ -294,9 +306,12 @@ def overlay_plot(load, crossings, waves, title, path):
     keys = [key for key in waves["transistor"] if key[0] == load.name]
     figure, axes = plt.subplots(1, len(keys), figsize=(12, 4.5), squeeze=False)
     for axis, key in zip(axes.flat, keys):
-        for run, style in (("transistor", "-"), ("model", "--")):
-            time, voltage = waves[run][key]
-            axis.plot(time * 1e9, voltage, style, linewidth=1.0, label=run)
+        for run, style, label in (("transistor", "-", "transistor"),
+                                  ("model", "--", "model, ngspice"),
+                                  ("solver", ":", "model, own solver")):
+            if key in waves.get(run, {}):
+                time, voltage = waves[run][key]
+                axis.plot(time * 1e9, voltage, style, linewidth=1.0, label=label)
         marks = [item for item in crossings if (item.load, item.edge) == key]
         for item in marks:
             axis.axhline(item.level, color="grey", linewidth=0.5, alpha=0.6)
@@ -323,8 +338,12 @@ def fixture_plot(model, column, fixtures, waves, title, path):
         for item in fixtures:
             if (item.edge, item.number) == (edge, number):
                 time, voltage = waves["model"][(edge, number, item.c_scale)]
-                axis.plot(time * 1e9, voltage, linewidth=0.8,
-                          label=f"C_comp x {item.c_scale:g}: {item.error * 1e3:.3f} mV")
+                line, = axis.plot(time * 1e9, voltage, linewidth=0.8,
+                                  label=f"C_comp x {item.c_scale:g}: {item.error * 1e3:.3f} mV")
+                solved = waves.get("solver", {}).get((edge, number, item.c_scale))
+                if solved is not None:
+                    axis.plot(solved[0] * 1e9, solved[1], ":", color=line.get_color(),
+                              linewidth=1.2)
         axis.set_title(f"{edge} waveform {number} (V_fixture "
                        f"{waveform.fixture_voltage(column):g} V)", fontsize=10)
         axis.set_xlabel("time from the start of the input ramp (ns)")

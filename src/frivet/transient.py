@@ -3,13 +3,14 @@
 # ------------------------------------------------------------------------------
 
 import csv
+from time import monotonic
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from frivet import FrivetError, playback, report, switching, timing
+from frivet import FrivetError, playback, report, solver, switching, timing
 from frivet.bench import (EDGE_MATCH, EDGE_START, EDGE_WINDOW, EDGE_ZERO, OPTIONS, VT_STEP,
                           edge_zero, input_net, read_wrdata, run_ngspice, switching_lines)
 from frivet.raw import EDGES
@@ -28,6 +29,17 @@ class Run:
     node:  str
     zero:  float = EDGE_ZERO
     input: str = ""
+
+
+@dataclass
+class Solved:
+    """The own solver against ngspice playback: worst difference, its run and
+    time, the solver's wall time and its Newton iterations at each step."""
+    error:      float         # V
+    key:        tuple
+    at:         float         # s
+    seconds:    float
+    iterations: np.ndarray
 
 
 @dataclass
@@ -98,6 +110,44 @@ def transistor_deck(pinmap, loads, setting):
     return "\n".join(lines) + "\n" + control(wave_vectors(runs, True), "waves.txt"), runs
 
 
+@dataclass
+class Part:
+    """One run of the model: the copy's name and pad, the Ku and Kd sources
+    that drive it, its C_comp scale, and the load or fixture it drives."""
+    key:      tuple
+    run:      Run
+    pad:      str
+    sources:  str
+    c_scale:  float
+    label:    str
+    load:     object = None
+    waveform: object = None
+
+
+def model_parts(pinmap, model, loads):
+    """Every run of the model: each load on both input edges, then each
+    fixture of each edge at the three C_comp scales."""
+    parts = []
+    for load in loads:
+        for input_edge in INPUT_EDGES:
+            name = case_name(load, input_edge)
+            pad = f"p_{name}"
+            parts.append(Part((load.name, transistor_edge(pinmap, input_edge)),
+                              Run(name, load.observed_net(name, pad)), pad,
+                              source_name(pad_edge(model, input_edge), 1.0), 1.0,
+                              f"{load.name}, data input {input_edge}", load=load))
+    for edge in EDGES:
+        for number, waveform in enumerate(getattr(model, edge), 1):
+            for c_scale in C_SCALES:
+                sources = source_name(edge, c_scale)
+                name = f"fix_{sources}_{number}"
+                parts.append(Part((edge, number, c_scale), Run(name, f"p_{name}", EDGE_START),
+                                  f"p_{name}", sources, c_scale,
+                                  f"{edge} waveform {number}, C_comp times {c_scale:g}",
+                                  waveform=waveform))
+    return parts
+
+
 def model_deck(pinmap, model, loads, setting, coefficients):
     """The model into every load, and into its own fixtures at three C_comp scales."""
     column = setting.corner.column
@@ -110,31 +160,83 @@ def model_deck(pinmap, model, loads, setting, coefficients):
                                                     EDGE_START)]
 
     runs = {}
-    subckt = playback.subckt_name(model.name, column)
-    for load in loads:
-        for input_edge in INPUT_EDGES:
-            name = case_name(load, input_edge)
-            pad = f"p_{name}"
-            nodes = source_name(pad_edge(model, input_edge), 1.0)
-            lines += ["", f"* {load.name}, data input {input_edge}",
-                      f"X{name} {pad} rail 0 ku_{nodes} kd_{nodes} {subckt}",
-                      *load.spice(name, pad, setting.rail)]
-            key = (load.name, transistor_edge(pinmap, input_edge))
-            runs[key] = Run(name, load.observed_net(name, pad))
-
-    for edge in EDGES:
-        for number, waveform in enumerate(getattr(model, edge), 1):
-            for c_scale in C_SCALES:
-                nodes = source_name(edge, c_scale)
-                name = f"fix_{nodes}_{number}"
-                pad = f"p_{name}"
-                lines += ["", f"* {edge} waveform {number}, C_comp times {c_scale:g}",
-                          f"X{name} {pad} rail 0 ku_{nodes} kd_{nodes} "
-                          f"{playback.subckt_name(model.name, column, c_scale)}",
-                          f"R{name} {pad} ref_{name} {waveform.r_fixture:.9g}",
-                          f"V{name} ref_{name} 0 {waveform.fixture_voltage(column):.9g}"]
-                runs[(edge, number, c_scale)] = Run(name, pad, EDGE_START)
+    for part in model_parts(pinmap, model, loads):
+        name, pad, nodes = part.run.name, part.pad, part.sources
+        lines += ["", f"* {part.label}",
+                  f"X{name} {pad} rail 0 ku_{nodes} kd_{nodes} "
+                  f"{playback.subckt_name(model.name, column, part.c_scale)}"]
+        if part.load is not None:
+            lines += part.load.spice(name, pad, setting.rail)
+        else:
+            lines += [f"R{name} {pad} ref_{name} {part.waveform.r_fixture:.9g}",
+                      f"V{name} ref_{name} 0 {part.waveform.fixture_voltage(column):.9g}"]
+        runs[part.key] = part.run
     return "\n".join(lines) + "\n" + control(wave_vectors(runs, False), "waves.txt"), runs
+
+
+def solver_circuit(pinmap, model, loads, setting, coefficients):
+    """The runs of model_deck as one circuit of the own solver, with the same
+    tables, coefficients, loads and fixtures."""
+    column = setting.corner.column
+    where = f"[Model] {model.name} {column}"
+    tables = tuple(solver.Table(table.voltage, table.column(column), f"{where} {title}")
+                   for table, title in ((model.pulldown, "[Pulldown]"),
+                                        (model.pullup, "[Pullup]"),
+                                        (model.gnd_clamp, "[GND Clamp]"),
+                                        (model.power_clamp, "[POWER Clamp]")))
+    c_comp = switching.column_value(model.c_comp, column, f"{where} C_comp")
+    sources = {}
+    for (edge, c_scale), solved in coefficients.items():
+        name = source_name(edge, c_scale)
+        points = playback.coefficient_points(name, solved, EDGE_START)
+        sources[name] = {node: solver.Pwl(times, values, f"{node} of {name}")
+                         for node, (times, values) in points.items()}
+
+    circuit = solver.Circuit()
+    circuit.voltage("rail", "0", setting.rail, "rail")
+    runs = {}
+    for part in model_parts(pinmap, model, loads):
+        name, pad = part.run.name, part.pad
+        group = part.load.name if part.load is not None else part.label
+        circuit.driver(name, pad, "rail", tables, sources[part.sources]["ku"],
+                       sources[part.sources]["kd"], c_comp * part.c_scale, group)
+        if part.load is not None:
+            for element in part.load.elements:
+                a, b = (part.load.net(node, name, pad) for node in element.nodes)
+                add = {"R": circuit.resistor, "C": circuit.capacitor, "L": circuit.inductor,
+                       "V": circuit.voltage}[element.kind]
+                add(a, b, element.spice_value(setting.rail), group)
+        else:
+            circuit.resistor(pad, f"ref_{name}", part.waveform.r_fixture, group)
+            circuit.voltage(f"ref_{name}", "0", part.waveform.fixture_voltage(column), group)
+        runs[part.key] = part.run
+    return circuit, runs
+
+
+def solve_runs(circuit, runs, what):
+    """The own solver's waveform of every run, each from its own time zero."""
+    result = solver.run(circuit, EDGE_ZERO + EDGE_WINDOW, VT_STEP, what)
+    waves = {key: (result.time - run.zero, result.wave(run.node)) for key, run in runs.items()}
+    return waves, result
+
+
+def solver_error(solved, played):
+    """Worst difference of the own solver and ngspice playback over every run,
+    ngspice read linearly at the solver's steps, and where it lies."""
+    worst = (-1.0, None, 0.0)
+    for key, (time, voltage) in solved.items():
+        if key not in played:
+            raise FrivetError(f"the ngspice playback holds no run {key}")
+        reference = np.interp(time, *played[key])
+        difference = np.abs(voltage - reference)
+        if not np.all(np.isfinite(difference)):
+            raise FrivetError(f"run {key}: NaN in the own solver's or the playback's waveform")
+        k = int(np.argmax(difference))
+        if difference[k] > worst[0]:
+            worst = (float(difference[k]), key, float(time[k]))
+    if worst[1] is None:
+        raise FrivetError("no run of the own solver to compare")
+    return worst
 
 
 def source_name(edge, c_scale):
@@ -216,14 +318,22 @@ def compare(pinmap, parsed, model, loads, setting, source):
     model_text, model_runs = model_deck(pinmap, model, loads, setting, coefficients)
     jobs = {"transistor": (transistor_text, out / "transistor"),
             "model":      (model_text, out / "model")}
+    # The own solver steps the same model while the two ngspice runs go on
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(run_ngspice, folder, text, ["waves.txt"], DONE_MARK)
                    for name, (text, folder) in jobs.items()}
+        started = monotonic()
+        circuit, solver_runs = solver_circuit(pinmap, model, loads, setting, coefficients)
+        solved, result = solve_runs(circuit, solver_runs,
+                                    f"own solver, {model.name} at {setting.corner.name}")
+        seconds = monotonic() - started
         for future in futures.values():
             future.result()
 
     transistor = read_waves(out / "transistor", transistor_runs, with_inputs=True)
     modelled   = read_waves(out / "model", model_runs, with_inputs=False)
+    error, key, at = solver_error(solved, modelled)
+    own = Solved(error, key, at, seconds, result.iterations)
 
     # Crossings into the loads
     crossings, untimed = [], []
@@ -247,18 +357,21 @@ def compare(pinmap, parsed, model, loads, setting, source):
                                                 time, voltage)
                 fixtures.append(Fixture(edge, number, c_scale, error, at))
 
-    waves = {"transistor": transistor, "model": modelled}
-    return crossings, untimed, fixtures, waves, coefficients
+    waves = {"transistor": transistor, "model": modelled, "solver": solved}
+    return crossings, untimed, fixtures, waves, coefficients, own
 
 
-def figures(crossings, fixtures, classes=CLASSES):
-    """Worst timing ratio of each class and the worst fixture error, mV."""
+def figures(crossings, fixtures, own=None, classes=CLASSES):
+    """Worst timing ratio of each class, the worst fixture error and the own
+    solver's worst difference from ngspice playback, both in mV."""
     result = {}
     for load_class in classes:
         result[f"timing_ratio_{load_class}"] = timing.worst(crossings, load_class).ratio
     if not fixtures:
         raise FrivetError("no fixture replay to judge")
     result["fixture_error_mv"] = max(fixture.error for fixture in fixtures) * 1e3
+    if own is not None:
+        result["solver_error_mv"] = own.error * 1e3
     return result
 
 
@@ -276,13 +389,13 @@ def write_crossings(crossings, path):
 
 def run(pinmap, parsed, model, loads, setting, source):
     """The transient comparison of one corner, its files, and its figures."""
-    crossings, untimed, fixtures, waves, coefficients = compare(
+    crossings, untimed, fixtures, waves, coefficients, own = compare(
         pinmap, parsed, model, loads, setting, source)
-    result = figures(crossings, fixtures)
+    result = figures(crossings, fixtures, own)
 
     out = setting.out
     write_crossings(crossings, out / "crossings.csv")
     title = f"{model.name} at {setting.corner.name}"
     report.write_tran(title, loads, crossings, untimed, fixtures, result, waves,
-                      coefficients, model, setting.corner.column, out)
+                      coefficients, model, setting.corner.column, out, own)
     return crossings, untimed, fixtures, result
