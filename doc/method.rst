@@ -444,13 +444,49 @@ at least half the rail. The figures are listed below.
      - worst difference, over each table's window, of the model driven into
        each of its own fixtures and its V-t table, both edges, with C_comp
        at 0.5, 1 and 2 times its value and Ku and Kd solved for each
+   * - ``solver_error_mv``
+     - worst difference of the own solver and the ngspice playback of the
+       same model over every run of the model deck (every load, both
+       fixtures at the three C_comp scales, both edges) and the whole 12 ns
+       window
 
 A waveform that has not settled, a missing crossing on a timed edge or a
 failed run fails the bench. The run folder receives ``crossings.csv`` (every
 crossing), ``tran_report.md`` (the worst crossing of each load and edge, the
-untimed edges with their swings, and the fixture runs) and overlay plots of
-transistor and model for each load (``plots/tran_LOAD.png``), the fixture
-runs and Ku and Kd.
+untimed edges with their swings, the fixture runs and the own solver's
+figure with its Newton iteration counts) and overlay plots of transistor,
+ngspice playback and own solver for each load (``plots/tran_LOAD.png``), the
+fixture runs (the own solver dotted) and Ku and Kd.
+
+7.1 Own solver
+~~~~~~~~~~~~~~
+
+``frivet.solver`` plays the model back without ngspice. It stamps nodal
+equations for resistors, capacitors, inductors, DC and PWL voltage sources,
+the IBIS driver and a Series element between two pads. Voltage sources and
+inductors carry a branch current unknown. The driver holds the four tables
+of one column, the pull-down and pull-up scaled by Kd and Ku, and C_comp from
+the pad to ground. The tables are read linearly and extended along their end
+segments, as ngspice's ``pwl()`` reads them, and a table with an NA or
+voltages that do not increase is refused.
+
+``frivet compare --tran`` builds one circuit from the parsed file, the Ku and
+Kd points that the ngspice playback deck receives (``playback.coefficient_points``)
+and the load list. Every run of the model deck becomes a part of it, so all
+loads of one corner are stepped together as one numpy system. The run starts
+from a DC point at t = 0, with capacitors open, inductors shorted and every
+source at its value at t = 0, and steps trapezoidally in fixed steps of 1 ps
+to the end of the 12 ns window. Each step is solved by Newton's method to
+1 uV and 1 nA, with updates scaled down to 0.5 V at the node that moves most.
+Fifty updates without convergence fail the run, naming the loads whose nodes
+have not settled and the time. The solver runs while the two ngspice
+processes of the bench run, and ``solver_error_mv`` reads the ngspice
+waveform linearly at the solver's steps.
+
+Each element is checked against a closed form in ``tests/test_solver.py``: an
+RC ramp response, an RL step, an LC tank whose energy the steps keep and
+whose period is 2 pi sqrt(LC), a linear driver into a resistor with its levels
+and time constant, and a linear and a two-segment Series element.
 
 8. Results on drv18
 -------------------
