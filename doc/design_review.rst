@@ -63,7 +63,7 @@ repository, or the part that will cover it.
      - high
      - ``frivet model`` stops at the IBIS file, DC and transient benches are
        separate.
-     - Timed on 2 cores in Frivet method, section 8.4, with the
+     - Timed on 2 cores in Frivet method, section 8.5, with the
        ``drv18_tran`` bench and the whole CI run.
    * - 6
      - The sweep did not reach the pad voltages that the min column's
@@ -235,7 +235,7 @@ small script.
      - low
      - None. The stack is an ordinary CMOS state and the result agrees under
        every solver option tried, so the circuit is left as it is.
-     - Timed in Frivet method, section 8.4. ``frivet model`` took 55.2 s
+     - Timed in Frivet method, section 8.5. ``frivet model`` took 55.2 s
        and 49.3 s on 2 cores against a budget of 60 s, and 60.1 s at an
        earlier commit.
 
@@ -333,13 +333,13 @@ from a fault-hunting review of it.
        second load is slower than a process of its own, and ``frivet model``
        misses its 60 s budget on 2 cores in two of six runs
        (``miss:budget:frivet_model``).
-     - ``frivet model`` timed on 2 cores in Frivet method, section 8.4.
+     - ``frivet model`` timed on 2 cores in Frivet method, section 8.5.
    * - T3
      - On 2 cores the pool started tt and ss first, and the ff deck, the
        longest, waited for one of them.
      - low
      - The coldest corner starts first.
-     - ``frivet model`` timed on 2 cores in Frivet method, section 8.4.
+     - ``frivet model`` timed on 2 cores in Frivet method, section 8.5.
    * - R1
      - The bench read each output column by its place alone. A ``vt.txt``
        whose two rising pad columns were swapped was read, and "rising into

@@ -665,7 +665,65 @@ and ff, each worst at twice C_comp. The timing ratios of the series R and
 shunt C classes stay within their bound with the fault (0.80 at most, shunt C
 at ff), so the fixture figure is the one that catches it.
 
-8.4 Wall times
+8.4 Own solver
+~~~~~~~~~~~~~~
+
+``frivet compare build/models/drv18 --tran --corner CORNER`` at commit
+bfc152b, on the model that ``frivet model`` wrote at commit 0b41c9d, gave the
+own solver's figures below. The worst difference lies on a pull load at a
+fast pad edge, where the ngspice playback takes steps shorter than 1 ps (0.04
+to 0.51 ps within 20 ps of the worst point at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``solver_error_mv``
+     - Run and time of the worst difference
+     - Newton updates per step (steps)
+   * - tt
+     - 0.1239
+     - ``pull_over_1k`` pad fall, 152 ps after the input's 50 % crossing
+     - 1 (5949), 2 (5911), 3 (265), 10 (1, the DC point)
+   * - ss
+     - 0.0705
+     - ``pull_under_50`` pad rise, 23 ps before the input's 50 % crossing
+     - 1 (4510), 2 (7373), 3 (242), 9 (1, the DC point)
+   * - ff
+     - 0.4384
+     - ``pull_over_1k`` pad fall, 120 ps after the input's 50 % crossing
+     - 1 (7004), 2 (4892), 3 (228), 4 (1), 11 (1, the DC point)
+
+``bench/solver.py`` times the two playbacks of the same model and loads (32
+runs, 59 nodes, 23 branch currents, 12125 steps) in one process.
+``taskset -c 0,1 .venv/bin/python bench/solver.py MODEL_DIR --corner tt
+--repeat 3 --profile`` at commit bfc152b gave the figures below. The own solver
+takes about half the time of the ngspice playback, against an aim of at most
+twice it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Measured
+   * - ngspice playback, one process
+     - 12.51 s, 12.56 s, 13.08 s
+   * - own solver, circuit built and stepped
+     - 6.82 s, 6.72 s, 7.09 s
+   * - ratio of the medians, own solver over ngspice
+     - 0.543
+   * - own solver's peak traced memory (``tracemalloc``, a separate run)
+     - 18.3 MiB
+   * - peak resident memory of the benchmark process
+     - 208.2 MiB
+
+Of the 8.6 s of a profiled run, the table reads and Jacobian stamps of the
+drivers take 4.4 s, the dense solves 2.3 s and the rest of Newton's loop
+1.5 s. In the bench the solver runs while the ngspice processes run, and
+``frivet compare --tran`` took 52.4 to 56.5 s a corner on the free cores of the
+machine with its own solver taking 9.0 to 12.2 s of it.
+
+8.5 Wall times
 ~~~~~~~~~~~~~~
 
 The wall times on 2 cores (``taskset -c 0,1``) are listed below against the
