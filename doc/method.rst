@@ -766,6 +766,15 @@ process wall times measured with ``/usr/bin/time`` follow in parentheses.
      - 48.0 s (tt), 39.4 s (ss), 36.7 s (ff)
      - 30706e4
      - 70 s
+   * - ``drv18_tran`` bench with the own solver, alone on 2 cores
+     - 50.3 s (tt), the solver 6.1 s of it
+     - f9e87e8
+     - 70 s
+   * - ``drv18_tran`` bench with the own solver, inside CI's sign-off run
+     - 89.3 s (tt), 51.2 s (ss), 57.0 s (ff), the solver 27.3 s, 15.5 s and
+       14.1 s of them
+     - f9e87e8 (CI)
+     - 70 s
    * - ``drv18_dc`` bench at one corner (``frivet compare``)
      - 7.1 s (tt), 6.3 s (ss), 6.8 s (ff)
      - 30706e4
@@ -775,15 +784,24 @@ process wall times measured with ``/usr/bin/time`` follow in parentheses.
      - 9edd8f7, ca444e0, de511a0
      - 35 min
    * - whole CI run with the netlist pass, its tests and the polarity fault
-     - 675 s, ``frivet model`` 63.9 s of it
-     - e6788e9
+     - 675 s, 619 s, ``frivet model`` 63.9 s and 51.6 s of them
+     - e6788e9, 1ff3fc6
+     - 35 min
+   * - whole CI run with the own solver
+     - 859 s, ``frivet model`` 70.1 s of it
+     - f9e87e8
      - 35 min
 
 ``frivet model`` misses its budget in two of the six runs from a pin map and
 in one of the three process wall times with the pass, and the miss stands on
 the pending list. The runs spread from 40.9 to 68.2 s with the load on the
 machine. The pass adds about 5 s, of which loading the kit's models is most,
-and it cannot overlap the corners, whose decks need its pin map. On one core the V-t part of the tt deck takes 14.2 s, of
+and it cannot overlap the corners, whose decks need its pin map. Inside CI's
+sign-off run the ``drv18_tran`` bench at tt took 89.3 s, over its 70 s budget,
+where the same bench alone on 2 cores took 50.3 s. Sign-off ran the benches
+side by side on the same 2 cores, the three transient benches adding up to
+197.5 s within a spec check of 120 s. The plan's budget is that of one bench,
+and the figure alone is the one compared with it. On one core the V-t part of the tt deck takes 14.2 s, of
 which the transient is 2.5 s and the second load of the models the rest. The
 same circuit as a process of its own takes 9.4 s, but the plan keeps each
 corner in one process.

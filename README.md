@@ -58,12 +58,18 @@ map instead.
 The model is compared with the transistors at one corner by `frivet
 compare`, which signoff runs at every corner. Without `--tran` it compares
 settled levels, and with it the crossing times of both input edges into every
-load and the model's replay of its own fixtures. Each prints its figures as
+load, the model's replay of its own fixtures, and the difference between
+Frivet's own transient solver and the ngspice playback of the same model. Each prints its figures as
 `name = value` and leaves a report, tables and plots in its run folder
 (`build/compare/CORNER/` and `build/compare/CORNER/tran/` when run by hand).
 
     .venv/bin/frivet compare build/models/drv18 --corner tt --netlist tests/cases/drv18.spice
     .venv/bin/frivet compare build/models/drv18 --tran --corner tt --netlist tests/cases/drv18.spice
+
+Two scripts in `bench/` make the tables of the documents and are not tests.
+`bench/buffers.py` prints the drive, sizing and gate edges of the test
+buffers (Test buffers), and `bench/solver.py MODEL_DIR` times the own solver
+against the ngspice playback on two cores (Frivet method, section 8.4).
 
 ## 3. Sign-off
 
