@@ -171,13 +171,12 @@ class System:
 
     def __init__(self, circuit, step):
         self.circuit = circuit
-        self.step = step
         nodes = len(circuit.nodes)
         self.nodes = nodes
         self.size = nodes + len(circuit.sources) + len(circuit.inductors)
         size = self.size
 
-        # Resistors and the trapezoidal conductance of each capacitor
+        # Resistors, and capacitors apart
         conductance = np.zeros((size, size))
         for a, b, g in circuit.resistors:
             stamp(conductance, a, b, g)
@@ -216,13 +215,8 @@ class System:
             tables.setdefault(key, ((d.pulldown, d.gnd_clamp, d.pullup, d.power_clamp), []))
             tables[key][1].append(k)
         self.table_groups = [(group, np.array(members)) for group, members in tables.values()]
-        self.series_a = np.array([s.a for s in circuit.series], dtype=int)
-        self.series_b = np.array([s.b for s in circuit.series], dtype=int)
 
-    def sources_at(self, t):
-        return np.array([source(t) for _, _, source, _ in self.circuit.sources], dtype=float)
-
-    def nonlinear(self, x, t, ku, kd):
+    def nonlinear(self, x, ku, kd):
         """Currents leaving each node through drivers and Series elements, and
         their Jacobian."""
         size, nodes = self.size, self.nodes
@@ -299,7 +293,7 @@ def newton(system, matrix, rhs, x, t, ku, kd, what):
     nodes = system.nodes
     step = None
     for iteration in range(1, MAX_ITERATIONS + 2):
-        current, jacobian = system.nonlinear(x, t, ku, kd)
+        current, jacobian = system.nonlinear(x, ku, kd)
         residual = matrix @ x + current - rhs
         if step is not None and (np.max(np.abs(step[:nodes]), initial=0.0) < VOLTAGE_LIMIT
                                  and np.max(np.abs(residual[:nodes]), initial=0.0)
