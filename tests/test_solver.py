@@ -264,10 +264,10 @@ def test_driver_current_off_grid_in_voltage_and_time(shared):
 # ---- Refusals ----------------------------------------------------------------
 
 @pytest.mark.parametrize("voltage, current, message", [
-    ([0.0, np.nan, 1.0], [0.0, 0.1, 0.2], "pullup: NA"),
+    ([0.0, np.nan, 1.0], [0.0, 0.1, 0.2], "pullup: NA or non-finite value in voltage"),
     ([0.0, 0.5, 1.0], [0.0, np.nan, 0.2], "pullup: NA"),
-    ([0.0, 0.5, 0.5], [0.0, 0.1, 0.2], "pullup: voltages do not increase"),
-    ([0.0, 0.6, 0.5], [0.0, 0.1, 0.2], "pullup: voltages do not increase"),
+    ([0.0, 0.5, 0.5], [0.0, 0.1, 0.2], "pullup: voltage does not increase"),
+    ([0.0, 0.6, 0.5], [0.0, 0.1, 0.2], "pullup: voltage does not increase"),
 ])
 def test_garbled_table_is_refused(voltage, current, message):
     with pytest.raises(FrivetError, match=message):
@@ -276,7 +276,7 @@ def test_garbled_table_is_refused(voltage, current, message):
 
 @pytest.mark.parametrize("times", [[0.0, 2 * PS, 2 * PS], [0.0, 3 * PS, 2 * PS]])
 def test_pwl_with_times_not_increasing_is_refused(times):
-    with pytest.raises(FrivetError, match="ku: PWL times do not increase"):
+    with pytest.raises(FrivetError, match="ku: time does not increase"):
         Pwl(times, [0.0, 0.5, 1.0], "ku")
 
 
@@ -348,3 +348,12 @@ def test_solver_error_refuses_nan():
     with pytest.raises(FrivetError, match="NaN"):
         transient.solver_error({"a": (time, np.array([0.0, np.nan]))},
                                {"a": (time, np.array([0.0, 0.0]))})
+
+
+def test_table_of_one_row_is_refused_and_pwl_of_one_point_holds():
+    with pytest.raises(FrivetError, match="pulldown: 2 or more points"):
+        Table([0.0], [1e-3], "pulldown")
+    Table([0.0, 1.0], [0.0, 1e-3], "pulldown")
+    assert Pwl([2 * PS], [0.7], "kd")(np.array([0.0, 5 * PS])) == pytest.approx([0.7, 0.7])
+    with pytest.raises(FrivetError, match="kd: 1 or more points"):
+        Pwl([], [], "kd")

@@ -17,20 +17,26 @@ STEP_LIMIT      = 0.5
 
 # ---- Tables --------------------------------------------------------------------
 
+def rows(axis, values, least, where, names):
+    """Two equal rows of finite numbers, the first increasing, as arrays."""
+    axis = np.asarray(axis, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if axis.ndim != 1 or axis.shape != values.shape or len(axis) < least:
+        raise FrivetError(f"{where}: {least} or more points of {names[0]} and {names[1]} "
+                          "are needed")
+    if not (np.all(np.isfinite(axis)) and np.all(np.isfinite(values))):
+        raise FrivetError(f"{where}: NA or non-finite value in {names[0]} or {names[1]}")
+    if np.any(np.diff(axis) <= 0):
+        raise FrivetError(f"{where}: {names[0]} does not increase")
+    return axis, values
+
+
 class Table:
     """I(V) rows, read linearly and extended along the end segments as pwl() is."""
 
     def __init__(self, voltage, current, where):
-        voltage = np.asarray(voltage, dtype=float)
-        current = np.asarray(current, dtype=float)
-        if voltage.ndim != 1 or voltage.shape != current.shape or len(voltage) < 2:
-            raise FrivetError(f"{where}: a table needs two or more rows of voltage and current")
-        if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
-            raise FrivetError(f"{where}: NA or non-finite value in the table")
-        if np.any(np.diff(voltage) <= 0):
-            raise FrivetError(f"{where}: voltages do not increase")
-        self.voltage, self.current = voltage, current
-        self.slopes = np.diff(current) / np.diff(voltage)
+        self.voltage, self.current = rows(voltage, current, 2, where, ("voltage", "current"))
+        self.slopes = np.diff(self.current) / np.diff(self.voltage)
 
     def __call__(self, v):
         """Current and its derivative at each voltage of v."""
@@ -43,15 +49,7 @@ class Pwl:
     """A source value against time, held flat outside its points, as PWL() is."""
 
     def __init__(self, time, value, where):
-        time = np.asarray(time, dtype=float)
-        value = np.asarray(value, dtype=float)
-        if time.ndim != 1 or time.shape != value.shape or len(time) < 1:
-            raise FrivetError(f"{where}: a PWL source needs points of time and value")
-        if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-            raise FrivetError(f"{where}: NaN in a PWL source")
-        if np.any(np.diff(time) <= 0):
-            raise FrivetError(f"{where}: PWL times do not increase")
-        self.time, self.value = time, value
+        self.time, self.value = rows(time, value, 1, where, ("time", "value"))
 
     def __call__(self, t):
         return np.interp(t, self.time, self.value)
