@@ -178,3 +178,19 @@ def test_plan_holds_given_levels_and_grounds_dont_cares():
                       reached=["4", "5", "6"])
     assert discover.plan(found, {"6": 1}) == (["4", "5"], {"7": 0, "6": 1})
     assert discover.plan(found, {"7": 1}) == (["4", "5", "6"], {"7": 1})
+
+
+def test_ngspice_error_names_the_netlist_instance_after_a_long_log(tmp_path):
+    from frivet import netlist
+    from conftest import CASES
+
+    read = netlist.read(CASES / "drv18.spice")
+    log = tmp_path / "run.log"
+    log.write_text("Warning: model effect disabled\n" * 400
+                   + "Error on line 770 or its substitute:\n"
+                   + "  m.x3.x6.msky130_fd_pr__pfet_01v8_hvt x3.n1 ... \n"
+                   + "could not find a valid modelname\n")
+    assert discover.blamed(read, log) == ", at X6 (drv18.spice line 21)"
+    log.write_text("Warning: model effect disabled\n" * 400)
+    assert discover.blamed(read, log) == ""
+    assert discover.blamed(read, tmp_path / "absent.log") == ""

@@ -344,7 +344,7 @@ def blamed(netlist, log):
         text = log.read_text().lower()
     except OSError:
         return ""
-    lines = [line for line in text.splitlines()[:200]]
+    lines = text.splitlines()
     named = set()
     for k, line in enumerate(lines):
         if "error" in line:
