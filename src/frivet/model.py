@@ -196,7 +196,7 @@ def build(netlist, pinmap_path, out, corners, command, revision, loads_path=None
         truth = discover.truth_table(found.structure, found.table, pinmap)
     else:
         pinmap = pinmaps.load(pinmap_path)
-    pinmaps.check_netlist(pinmap, netlist)
+        pinmaps.check_netlist(pinmap, netlist)
     check_buildable(pinmap)
 
     raws = bench.run_corners(pinmap, netlist, corners, fixtures, out / "runs")
@@ -205,14 +205,15 @@ def build(netlist, pinmap_path, out, corners, command, revision, loads_path=None
     figures["truth"] = truth
     ibis.quantise(ibis_file)
 
-    ibs_path = out / f"{pinmap.cell.lower()}.ibs"
+    stem = pinmap.cell.lower()
+    ibs_path = out / f"{stem}.ibs"
     ibis.save(ibis_file, ibs_path)
     parsed = ibis.read(ibs_path)
     figures["coefficients"] = coefficients(parsed)
 
-    playback_path = out / f"{pinmap.cell}.playback.spice"
+    playback_path = out / f"{stem}.playback.spice"
     write_atomic(playback_path, playback.library(parsed, f"playback of {ibs_path.name}"))
-    pinmap_copy = out / f"{pinmap.cell}.pinmap.json"
+    pinmap_copy = out / f"{stem}.pinmap.json"
     pinmaps.save(pinmap, pinmap_copy)
 
     report_path = report.write(parsed, raws, out, figures)
