@@ -12,7 +12,7 @@ import numpy as np
 from frivet import ROOT, FrivetError
 from frivet import bench, corners, pinmap
 from frivet import netlist as netlists
-from frivet.correlation import commit
+from frivet.records import commit
 
 CASES     = ROOT / "tests" / "cases"
 BUILD     = ROOT / "build" / "buffers"

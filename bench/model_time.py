@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 from time import monotonic
 
-from frivet.correlation import commit
+from frivet.records import commit
 
 BUDGET = 60.0      # s, one single-ended model
 AIM    = 1.3       # model over its critical path

@@ -18,7 +18,7 @@ import numpy as np
 from frivet import FrivetError, compare, corners, transient
 from frivet import loads as loadlist
 from frivet.bench import run_ngspice
-from frivet.correlation import commit
+from frivet.records import commit
 
 
 def main(argv=None):

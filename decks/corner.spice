@@ -35,6 +35,7 @@ ${AC_RUNS}
 tran 10p 12n 0 10p
 wrdata ramp.txt v(pad_hiz) i(vm_hiz)
 
+echo ${STAMP}
 echo frivet corner deck done
 .endc
 .end

@@ -23,6 +23,7 @@ set wr_vecnames
 option numdgt=9
 tran ${VT_STEP} ${VT_STOP} 0 ${VT_STEP}
 wrdata vt.txt ${VT_VECTORS}
+echo ${STAMP}
 echo frivet V-t deck done
 .endc
 .end

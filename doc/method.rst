@@ -506,10 +506,29 @@ MODEL_DIR --netlist NETLIST`` runs both comparisons at tt, ss and ff, and
 ``frivet correlate`` writes the figures of one DC and one transient record
 per corner into the model. It adds a block to [Notes] (each class's worst
 timing ratio and DC error at each corner, the fixture and solver figures, the
-untimed edges, each figure over its locked bound, the commands, the commits
+untimed edges, each figure over its bound, the commands, the commits
 and the leading 20 hexadecimal digits of the digest) and a section to
-``report.md``, and replaces an earlier block. Bounds are read from the locked
-[[spec]] rows in ``signoff/``. A record whose digest differs from the
+``report.md``, and replaces an earlier block. The bounds are the
+specification's and the same for every buffer, so a buffer of any name is
+checked. They are held once in ``frivet.bounds`` and listed below, and a
+test keeps them equal to every locked [[spec]] row that names the same
+figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bound
+   * - ``timing_ratio_CLASS``
+     - 1 (a crossing within 5 % of its time or 2 ps)
+   * - ``dc_error_mv_CLASS``
+     - 15 mV
+   * - ``solver_error_mv``
+     - 1 mV
+   * - ``fixture_error_mv``
+     - 2 mV
+
+A record whose digest differs from the
 model's, a missing corner or kind, or a second record of one corner and kind
 is refused, and the rewritten file must keep its digest. With ``--signoff``
 the records are those of sign-off's last run, and each [[spec]] figure that

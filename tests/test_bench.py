@@ -2,7 +2,11 @@
 # test_bench.py    corner deck and failure of broken runs
 # ------------------------------------------------------------------------------
 
+import os
+import subprocess
+import time
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -41,7 +45,20 @@ def fake_run(folder, points=None):
                 np.column_stack([time, np.interp(time, [1e-9, 11e-9], [0, 1.8]),
                                  0 * time]))
     write_vt(folder)
+    write_log(folder, bench.DONE_MARK)
+    write_log(folder / bench.VT_FOLDER, bench.VT_DONE_MARK)
     return folder
+
+
+def write_log(folder, done_mark, corner=None, temperature=None, starts=()):
+    """run.log as ngspice leaves it: the deck's stamp, analysis temperatures, notes."""
+    corner = corner or corners.load()[0]
+    temperature = corner.temp if temperature is None else temperature
+    lines = ["Note: Compatibility modes selected: hs a", "",
+             f"Doing analysis at TEMP = {temperature:f} and TNOM = 27.000000",
+             bench.stamp(BUFFER, corner), done_mark]
+    lines += [f"Note: Starting {kind} stepping" for kind in starts]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
 def vt_columns(time, settle=0.0, skew=0.0):
@@ -151,6 +168,101 @@ def test_deck_stopped_early_fails(ngspice, tmp_path):
     deck = "* stops early\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nquit\necho never\n.endc\n.end\n"
     with pytest.raises(FrivetError, match="before the end"):
         bench.run_ngspice(tmp_path, deck, [], done_mark="never printed")
+
+
+# ---- Run logs ------------------------------------------------------------------
+
+def test_run_of_another_corner_is_refused(tmp_path):
+    fake_run(tmp_path)
+    read(tmp_path)
+    write_log(tmp_path / bench.VT_FOLDER, bench.VT_DONE_MARK, corner=corners.load()[1])
+    with pytest.raises(FrivetError, match="vt/run.log: the run states .*corner ss.* but its "
+                                          "results fill column typ"):
+        read(tmp_path)
+
+
+def test_run_at_another_temperature_is_refused(tmp_path):
+    fake_run(tmp_path)
+    write_log(tmp_path, bench.DONE_MARK, temperature=100)
+    with pytest.raises(FrivetError, match="ran an analysis at 100.000000 C, corner tt is at 25"):
+        read(tmp_path)
+
+
+@pytest.mark.parametrize("starts, counts", [
+    ((), {"gmin": 0, "source": 0}),
+    (("dynamic gmin", "true gmin", "spice3 gmin", "source", "dynamic gmin"),
+     {"gmin": 4, "source": 1})])
+def test_stepping_starts_are_counted(tmp_path, starts, counts):
+    write_log(tmp_path, bench.DONE_MARK, starts=starts)
+    assert bench.stepping_starts(tmp_path / "run.log", bench.DONE_MARK) == counts
+
+
+def test_stepping_count_of_a_bad_log_fails(tmp_path):
+    with pytest.raises(FrivetError, match="cannot read the ngspice log"):
+        bench.stepping_starts(tmp_path / "run.log", bench.DONE_MARK)
+    (tmp_path / "run.log").write_bytes(b"Note: Starting dynamic gmin \xff\xfe stepping\n")
+    with pytest.raises(FrivetError, match="cannot read the ngspice log"):
+        bench.stepping_starts(tmp_path / "run.log", bench.DONE_MARK)
+    write_log(tmp_path, bench.DONE_MARK)
+    text = (tmp_path / "run.log").read_text()
+    (tmp_path / "run.log").write_text(text.replace(bench.DONE_MARK, ""))
+    with pytest.raises(FrivetError, match="not whole"):
+        bench.stepping_starts(tmp_path / "run.log", bench.DONE_MARK)
+    write_log(tmp_path, bench.DONE_MARK, starts=("gillespie",))
+    with pytest.raises(FrivetError, match="no known kind"):
+        bench.stepping_starts(tmp_path / "run.log", bench.DONE_MARK)
+
+
+# ---- Pool ----------------------------------------------------------------------
+
+LONG_DECK = ("* runs for minutes\nV1 a 0 SIN(0 1 1g)\nR1 a b 1k\nC1 b 0 1p\n"
+             ".control\ntran 1f 1m\necho long done\n.endc\n.end\n")
+FAILING_DECK = "* fails at once\nX1 a b nokit_cell\n.control\nop\n.endc\n.end\n"
+
+
+def pool_children():
+    """Process ids of ngspice processes whose parent is this test process."""
+    found = []
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            text = stat.read_text()
+        except OSError:
+            continue
+        name = text[text.index("(") + 1:text.rindex(")")]
+        parent = int(text[text.rindex(")") + 2:].split()[1])
+        if parent == os.getpid() and name.startswith("ngspice"):
+            found.append(int(stat.parent.name))
+    return found
+
+
+def test_failed_run_ends_the_other_runs_of_its_pool(ngspice, tmp_path):
+    started = time.monotonic()
+    with pytest.raises(FrivetError, match="fails"):
+        with bench.RunPool(2) as pool:
+            futures = {"long": pool.submit(bench.run_ngspice, tmp_path / "long", LONG_DECK, []),
+                       "fails": pool.submit(bench.run_ngspice, tmp_path / "fails",
+                                            FAILING_DECK, [])}
+            # the long run has started before the other one fails
+            while not pool.children and not futures["fails"].done():
+                time.sleep(0.01)
+            pool.results(futures)
+    assert time.monotonic() - started < 30
+    assert len(pool.killed) == 1 and pool_children() == []
+    with pytest.raises(FrivetError, match="another run of its pool failed"):
+        futures["long"].result()
+
+
+def test_pool_leaves_other_processes_alone(ngspice, tmp_path):
+    other = subprocess.Popen(["sleep", "30"])
+    try:
+        with pytest.raises(FrivetError):
+            with bench.RunPool(1) as pool:
+                pool.results({"fails": pool.submit(bench.run_ngspice, tmp_path,
+                                                   FAILING_DECK, [])})
+        assert other.poll() is None and pool.killed == []
+    finally:
+        other.kill()
+        other.wait()
 
 
 @pytest.fixture(scope="module")

@@ -55,7 +55,7 @@ def test_levels_are_read_by_name():
     assert levels[("series_33", "drive_low")] == pytest.approx(0.0025)
 
 
-def test_rail_disagreeing_with_voltage_range_fails(monkeypatch):
+def test_rail_disagreeing_with_voltage_range_fails(monkeypatch, tmp_path):
     class Model:
         name = "drv18"
         voltage_range = Triple(1.8, 1.62, 1.98)
@@ -63,7 +63,8 @@ def test_rail_disagreeing_with_voltage_range_fails(monkeypatch):
     table = corners.load()
     monkeypatch.setenv("SIGNOFF_CORNER", "ss")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    (tmp_path / "header.spice").write_text("* sign-off's corner header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     monkeypatch.setenv("SIGNOFF_DIR", "out")
     where = compare.setting(table, 1.8)
@@ -72,6 +73,11 @@ def test_rail_disagreeing_with_voltage_range_fails(monkeypatch):
 
     monkeypatch.setenv("SIGNOFF_VDD", "1.62")
     compare.check_rail(Model, compare.setting(table, 1.8))
+
+    # a header whose kit library is missing is refused before any run
+    (tmp_path / "header.spice").write_text('.lib "nokit/sky130.lib.spice" ss\n')
+    with pytest.raises(FrivetError, match="header.spice line 1 includes .*nokit/sky130.lib.spice"):
+        compare.setting(table, 1.8)
 
 
 def test_missing_rail_variable_fails(monkeypatch):

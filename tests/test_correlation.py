@@ -7,12 +7,12 @@ import shutil
 
 import pytest
 
-from frivet import FrivetError, corners, correlation, ibis
+from frivet import FrivetError, corners, correlation, ibis, records
 from conftest import CASES, ROOT
 
 CORNERS = corners.load()
 SAMPLE  = CASES / "models" / "drv18.ibs"
-NAMES, BOUNDS = correlation.spec_rows()
+NAMES   = correlation.spec_rows()
 
 TRAN = {"timing_ratio_series_r": 0.395, "timing_ratio_shunt_c": 0.2577,
         "timing_ratio_pull_rail": 1.6678, "fixture_error_mv": 0.5076,
@@ -33,29 +33,29 @@ def model_dir(tmp_path):
 
 def used(corner, **changes):
     rail = corners.by_name(CORNERS, corner).vdd
-    entry = {"netlist": correlation.netlist_hash(CASES / "drv18.spice"),
-             "loads": correlation.file_hash(CASES / "loads.toml"),
-             "pinmap": correlation.file_hash(CASES / "drv18.pinmap.json"), "rail": rail,
+    entry = {"netlist": records.netlist_hash(CASES / "drv18.spice"),
+             "loads": records.file_hash(CASES / "loads.toml"),
+             "pinmap": records.file_hash(CASES / "drv18.pinmap.json"), "rail": rail,
              "temperature": corners.by_name(CORNERS, corner).temp, "signoff": False}
     return {**entry, **changes}
 
 
 def write_record(folder, kind, corner, model, scale=1.0, cell="drv18", **changes):
     folder.mkdir(parents=True, exist_ok=True)
-    figures = correlation.printed({name: value * scale
+    figures = records.printed({name: value * scale
                                    for name, value in (TRAN if kind == "tran" else DC).items()})
     untimed = ([{"load": "pull_over_50", "edge": "rise", "swing": -0.188}]
                if kind == "tran" else [])
     worst = {name: "pull_over_1k fall 80%" for name in figures}
-    return correlation.record(folder, kind, cell, corner, figures, worst, untimed, model,
+    return records.record(folder, kind, cell, corner, figures, worst, untimed, model,
                               used(corner, **changes))
 
 
-def records(root, model, scales=None):
+def all_records(root, model, scales=None):
     scales = scales or {}
     paths = []
     for corner in CORNERS:
-        for kind in correlation.KINDS:
+        for kind in records.KINDS:
             paths.append(write_record(root / corner.name / kind, kind, corner.name, model,
                                       scales.get((corner.name, kind), 1.0)))
     return paths
@@ -65,12 +65,12 @@ def records(root, model, scales=None):
 
 def test_digest_leaves_out_the_notes_and_nothing_else():
     text = SAMPLE.read_text()
-    digest = correlation.model_digest(text)
+    digest = records.model_digest(text)
     parsed = ibis.parse(text)
     parsed.notes = parsed.notes + "\nA further paragraph of notes."
-    assert correlation.model_digest(ibis.write(parsed)) == digest
-    assert correlation.model_digest(text.replace("39.2227f", "39.2228f", 1)) != digest
-    assert correlation.model_digest(text.replace("[Manufacturer]      ",
+    assert records.model_digest(ibis.write(parsed)) == digest
+    assert records.model_digest(text.replace("39.2227f", "39.2228f", 1)) != digest
+    assert records.model_digest(text.replace("[Manufacturer]      ",
                                                  "[Manufacturer]       ", 1)) != digest
 
 
@@ -78,9 +78,9 @@ def test_digest_leaves_out_the_notes_and_nothing_else():
 
 def test_record_reads_back(tmp_path):
     path = write_record(tmp_path, "tran", "tt", SAMPLE)
-    entry = correlation.read_record(path)
+    entry = records.read_record(path)
     assert entry["figures"] == TRAN and entry["corner"] == "tt"
-    assert entry["model_digest"] == correlation.file_digest(SAMPLE)
+    assert entry["model_digest"] == records.file_digest(SAMPLE)
     assert entry["command"].startswith("frivet ")
 
 
@@ -96,20 +96,20 @@ def test_garbled_record_fails(tmp_path, change, message):
     change(entry)
     path.write_text(json.dumps(entry))
     with pytest.raises(FrivetError, match=message):
-        correlation.read_record(path)
+        records.read_record(path)
 
 
 def test_truncated_record_fails(tmp_path):
     path = write_record(tmp_path, "dc", "tt", SAMPLE)
     path.write_text(path.read_text()[:40])
     with pytest.raises(FrivetError, match="figures.json"):
-        correlation.read_record(path)
+        records.read_record(path)
 
 
 def test_gather_needs_each_corner_and_kind_once(tmp_path):
-    paths = records(tmp_path, SAMPLE)
+    paths = all_records(tmp_path, SAMPLE)
     found = correlation.gather(paths, "drv18", CORNERS)
-    assert sorted(found) == sorted((c.name, k) for c in CORNERS for k in correlation.KINDS)
+    assert sorted(found) == sorted((c.name, k) for c in CORNERS for k in records.KINDS)
     with pytest.raises(FrivetError, match="no comparison record of drv18 for tran at ss"):
         correlation.gather([p for p in paths if "ss/tran" not in str(p)], "drv18", CORNERS)
     with pytest.raises(FrivetError, match="two dc records of drv18 at ff"):
@@ -127,7 +127,7 @@ def test_gather_needs_each_corner_and_kind_once(tmp_path):
     ({"temperature": 27.0}, "corner ss is at 1.62 V and 100 C"),
 ])
 def test_records_must_rest_on_the_same_inputs(tmp_path, change, message):
-    paths = records(tmp_path, SAMPLE)
+    paths = all_records(tmp_path, SAMPLE)
     paths[2] = write_record(tmp_path / "ss" / "dc", "dc", "ss", SAMPLE, **change)
     found = correlation.gather(paths, "drv18", CORNERS)
     commit = found[("tt", "dc")]["commit"]
@@ -136,21 +136,21 @@ def test_records_must_rest_on_the_same_inputs(tmp_path, change, message):
 
 
 def test_netlist_hash_reads_includes_and_leaves_out_comments(tmp_path):
-    own = correlation.netlist_hash(CASES / "drv18.spice")
+    own = records.netlist_hash(CASES / "drv18.spice")
     for bench in ("drv18_dc", "drv18_tran"):
         wrapper = tmp_path / f"{bench}.spice"
         wrapper.write_text(f"* The cells of bench {bench}\n"
                            f'.include "{CASES / "drv18.spice"}"\n')
-        assert correlation.netlist_hash(wrapper) == own
+        assert records.netlist_hash(wrapper) == own
     changed = tmp_path / "changed.spice"
     changed.write_text((CASES / "drv18.spice").read_text().replace("w=80", "w=81", 1))
-    assert correlation.netlist_hash(changed) != own
+    assert records.netlist_hash(changed) != own
     with pytest.raises(FrivetError, match="cannot read"):
-        correlation.netlist_hash(tmp_path / "none.spice")
+        records.netlist_hash(tmp_path / "none.spice")
 
 
 def test_records_must_be_of_the_checkout(tmp_path):
-    found = correlation.gather(records(tmp_path, SAMPLE), "drv18", CORNERS)
+    found = correlation.gather(all_records(tmp_path, SAMPLE), "drv18", CORNERS)
     commit = found[("tt", "dc")]["commit"]
     correlation.check_inputs(found, CORNERS, 1.8, CASES / "drv18.pinmap.json", commit)
     with pytest.raises(FrivetError, match="the checkout is at 0000000"):
@@ -159,9 +159,9 @@ def test_records_must_be_of_the_checkout(tmp_path):
 
 def test_clear_drops_the_record_of_an_earlier_run(tmp_path):
     path = write_record(tmp_path, "dc", "tt", SAMPLE)
-    correlation.clear(tmp_path)
+    records.clear(tmp_path)
     assert not path.exists()
-    correlation.clear(tmp_path)
+    records.clear(tmp_path)
 
 
 def test_same_model_leaves_out_notes_and_source():
@@ -169,8 +169,8 @@ def test_same_model_leaves_out_notes_and_source():
     parsed = ibis.parse(text)
     parsed.notes += "\nAnother paragraph."
     parsed.source = "Generated at another commit."
-    assert correlation.same_model(text, ibis.write(parsed))
-    assert not correlation.same_model(text, text.replace("[Pin]  signal_name",
+    assert records.same_model(text, ibis.write(parsed))
+    assert not records.same_model(text, text.replace("[Pin]  signal_name",
                                                          "[Pin] signal_name", 1))
 
 
@@ -180,7 +180,7 @@ def test_same_model_leaves_out_notes_and_source():
 def test_report_figure_is_the_worst_record_in_either_order(tmp_path, order):
     # The worst corner is the first or the last of the two scaled up
     scales = {(order[0], "tran"): 1.1, (order[1], "tran"): 1.05}
-    found = correlation.gather(records(tmp_path, SAMPLE, scales), "drv18", CORNERS)
+    found = correlation.gather(all_records(tmp_path, SAMPLE, scales), "drv18", CORNERS)
     worst = round(0.5076 * 1.1, 4)
     report = {"figures": {"spec.drv18_fixture": worst}}
     correlation.check_against_report(found, report, "drv18", NAMES)
@@ -199,20 +199,29 @@ def test_signoff_folder_without_a_spec_check_fails(tmp_path):
 
 # ---- Block ---------------------------------------------------------------------
 
-def test_bounds_come_from_the_locked_rows():
-    assert correlation.bound(BOUNDS, "drv18", "dc", "dc_error_mv_pull_rail") == 15
-    assert correlation.bound(BOUNDS, "drv18", "tran", "timing_ratio_pull_rail") == 1
-    assert correlation.bound(BOUNDS, "drv18", "tran", "fixture_error_mv") == 2
-    with pytest.raises(FrivetError, match="no locked"):
-        correlation.bound(BOUNDS, "nokit", "dc", "dc_error_mv_pull_rail")
+def test_limits_files_give_each_row_its_figure():
+    assert NAMES["drv18_fixture"] == "drv18_tran.fixture_error_mv"
+    assert NAMES["drv33_dc_pull_rail"] == "drv33_dc.dc_error_mv_pull_rail"
+
+
+@pytest.mark.parametrize("text", ["[[spec]]\nname = \"x\"\n", "[[spec]\nname = 1\n"])
+def test_garbled_limits_file_fails_with_its_path(tmp_path, text):
+    (tmp_path / "frivet.limits.toml").write_text(text)
+    with pytest.raises(FrivetError, match="frivet.limits.toml"):
+        correlation.spec_rows(tmp_path)
+
+
+def test_folder_without_limits_files_fails(tmp_path):
+    with pytest.raises(FrivetError, match=f"no locked limits file .* in {tmp_path}"):
+        correlation.spec_rows(tmp_path)
 
 
 @pytest.mark.parametrize("value, missed", [(0.9999, False), (1.0001, True)])
 def test_miss_just_past_the_bound(tmp_path, value, missed):
-    found = correlation.gather(records(tmp_path, SAMPLE), "drv18", CORNERS)
+    found = correlation.gather(all_records(tmp_path, SAMPLE), "drv18", CORNERS)
     found[("tt", "tran")]["figures"]["timing_ratio_series_r"] = value
     text = correlation.corner_paragraph(CORNERS[0], found[("tt", "dc")],
-                                        found[("tt", "tran")], BOUNDS, "drv18")
+                                        found[("tt", "tran")])
     assert ("series R timing ratio 1.000 over 1" in text) == missed
     assert "pull to rail timing ratio 1.668 over 1 (pull_over_1k fall 80%)" in text
     assert "pull_over_50 rise 188 mV" in text
@@ -221,31 +230,53 @@ def test_miss_just_past_the_bound(tmp_path, value, missed):
 def test_annotation_changes_only_the_notes(model_dir, tmp_path):
     model = model_dir / "drv18.ibs"
     before = model.read_text()
-    found = correlation.gather(records(tmp_path / "runs", model), "drv18", CORNERS)
-    correlation.annotate(model_dir, found, CORNERS, "by the tests", BOUNDS)
+    found = correlation.gather(all_records(tmp_path / "runs", model), "drv18", CORNERS)
+    correlation.annotate(model_dir, found, CORNERS, "by the tests")
     after = model.read_text()
     assert after != before
-    assert correlation.model_digest(after) == correlation.model_digest(before)
+    assert records.model_digest(after) == records.model_digest(before)
     notes = ibis.read(model).notes
     assert notes.count(correlation.TITLE) == 1
     assert "Corner ss (min). Worst timing ratio by load class: series R 0.395" in notes
-    assert correlation.shipped_digest(after) == correlation.model_digest(before)[:20]
+    assert correlation.shipped_digest(after) == records.model_digest(before)[:20]
     report = (model_dir / "report.md").read_text()
     assert report.count(correlation.REPORT_TITLE) == 1 and "## 5. Netlist pass" in report
     assert "| ff | 0.395 | 0.000 | 0.258 | 0.000 | 1.668* | 0.469 | 0.508 | 0.124 |" in report
 
     # A second annotation replaces the first block
-    correlation.annotate(model_dir, found, CORNERS, "by the tests", BOUNDS)
+    correlation.annotate(model_dir, found, CORNERS, "by the tests")
     assert model.read_text() == after
     assert (model_dir / "report.md").read_text() == report
 
 
 def test_annotation_refuses_a_model_changed_after_its_runs(model_dir, tmp_path):
     model = model_dir / "drv18.ibs"
-    found = correlation.gather(records(tmp_path / "runs", model), "drv18", CORNERS)
+    found = correlation.gather(all_records(tmp_path / "runs", model), "drv18", CORNERS)
     model.write_text(model.read_text().replace("39.2227f", "39.2228f", 1))
     with pytest.raises(FrivetError, match="differs outside \\[Notes\\] from the file"):
-        correlation.annotate(model_dir, found, CORNERS, "by the tests", BOUNDS)
+        correlation.annotate(model_dir, found, CORNERS, "by the tests")
+
+
+def test_cell_named_in_no_limits_file(model_dir, tmp_path):
+    # A user's buffer: the sample renamed, its misses judged on the product's bounds
+    folder = tmp_path / "mybuf"
+    folder.mkdir()
+    for source, target in ((model_dir / "drv18.ibs", folder / "mybuf.ibs"),
+                           (model_dir / "drv18.pinmap.json", folder / "mybuf.pinmap.json"),
+                           (model_dir / "report.md", folder / "report.md")):
+        target.write_text(source.read_text().replace("drv18", "mybuf"))
+    assert not any("mybuf" in figure for figure in NAMES.values())
+
+    paths = [write_record(tmp_path / "runs" / corner.name / kind, kind, corner.name,
+                          folder / "mybuf.ibs", cell="mybuf")
+             for corner in CORNERS for kind in records.KINDS]
+    found = correlation.gather(paths, "mybuf", CORNERS)
+    correlation.annotate(folder, found, CORNERS, "by the tests")
+    notes = ibis.read(folder / "mybuf.ibs").notes
+    assert "its bound is 1. A DC error is the worst settled level error in mV, bound 15" in notes
+    assert "bound 2 mV" in notes
+    assert "pull to rail timing ratio 1.668 over 1" in notes
+    assert "| tt | 0.395 |" in (folder / "report.md").read_text()
 
 
 @pytest.mark.parametrize("word", ["/a" * 40 + "/model_dir", "x" * 70])
@@ -259,8 +290,8 @@ def test_long_command_words_are_cut_for_the_notes(word):
 def test_annotation_with_a_long_command_line(model_dir, tmp_path, monkeypatch):
     monkeypatch.setattr("sys.argv", ["frivet", "compare", str(tmp_path / ("long" * 30))])
     model = model_dir / "drv18.ibs"
-    found = correlation.gather(records(tmp_path / "runs", model), "drv18", CORNERS)
-    correlation.annotate(model_dir, found, CORNERS, "by the tests", BOUNDS)
+    found = correlation.gather(all_records(tmp_path / "runs", model), "drv18", CORNERS)
+    correlation.annotate(model_dir, found, CORNERS, "by the tests")
     assert "longlong" in (model_dir / "report.md").read_text()
 
 
@@ -269,4 +300,4 @@ def test_annotation_with_a_long_command_line(model_dir, tmp_path, monkeypatch):
 def test_shipped_sample_is_the_model_its_figures_were_measured_on():
     text = SAMPLE.read_text()
     assert correlation.TITLE in ibis.parse(text).notes
-    assert correlation.shipped_digest(text) == correlation.model_digest(text)[:20]
+    assert correlation.shipped_digest(text) == records.model_digest(text)[:20]

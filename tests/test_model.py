@@ -7,7 +7,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from frivet import FrivetError, corners, model, pinmap
+from frivet import FrivetError, bench, corners, model, pinmap
 from frivet.extract import CComp
 from conftest import CASES
 
@@ -93,3 +93,36 @@ def test_manufacturer_is_checked_before_any_run(tmp_path, text, passes, monkeypa
         with pytest.raises(FrivetError, match="--manufacturer"):
             model.build(CASES / "drv18.spice", None, tmp_path, corners.load(), "t", "t",
                         manufacturer=text)
+
+
+# ---- Stepping starts -----------------------------------------------------------
+
+def write_logs(run_folder, counts):
+    """run.log of the pass and of each corner process, with counts by process."""
+    logs = {"netlist_pass": (run_folder / "pins", "frivet netlist pass done")}
+    for kind, corner in bench.corner_jobs(corners.load()):
+        folder = run_folder / corner.name
+        logs[f"{corner.name} {kind}"] = ((folder, bench.DONE_MARK) if kind == "sweeps" else
+                                         (folder / bench.VT_FOLDER, bench.VT_DONE_MARK))
+    for name, (folder, mark) in logs.items():
+        folder.mkdir(parents=True, exist_ok=True)
+        starts = ["Note: Starting dynamic gmin stepping"] * counts.get(name, 0)
+        (folder / "run.log").write_text("\n".join([mark, *starts]) + "\n")
+
+
+def test_stepping_starts_of_each_process(tmp_path, capsys):
+    write_logs(tmp_path, {"ff sweeps": 3})
+    counts = model.stepping_starts(tmp_path, corners.load(), with_pass=True)
+    assert len(counts) == 7 and counts["ff sweeps"] == {"gmin": 3, "source": 0}
+    assert sum(sum(item.values()) for item in counts.values()) == 3
+    said = capsys.readouterr().err.splitlines()
+    assert said == [f"warning: ngspice started gmin stepping at 3 and source stepping at 0 "
+                    f"operating points in {tmp_path / 'ff'}/run.log"]
+    assert "netlist_pass" not in model.stepping_starts(tmp_path, corners.load(), False)
+
+
+def test_stepping_starts_need_every_log(tmp_path):
+    write_logs(tmp_path, {})
+    (tmp_path / "ss" / "vt" / "run.log").unlink()
+    with pytest.raises(FrivetError, match="cannot read the ngspice log .*ss/vt/run.log"):
+        model.stepping_starts(tmp_path, corners.load(), with_pass=True)

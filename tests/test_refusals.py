@@ -2,6 +2,7 @@
 # test_refusals.py    bad inputs refused before any ngspice run
 # ------------------------------------------------------------------------------
 
+import shutil
 import time
 
 import pytest
@@ -35,6 +36,7 @@ def test_sections_of_a_library(tmp_path):
 
 def test_section_names_ignore_case(tmp_path):
     (tmp_path / "kit.spice").write_text(LIBRARY)
+    (tmp_path / "parameters_tt.spice").write_text("* parameters\n")
     table = corners.load()
     bench.check_sections(table[:2], tmp_path / "kit.spice")
     with pytest.raises(FrivetError, match="corner ff: process 'ff' is not a section of "
@@ -66,6 +68,63 @@ def test_library_without_sections_fails(tmp_path, text):
 def test_missing_library_fails(tmp_path):
     with pytest.raises(FrivetError, match="cannot read the kit's library"):
         bench.kit_sections(tmp_path / "none.spice")
+
+
+# ---- Included files ------------------------------------------------------------
+
+def test_missing_file_of_a_section_is_named(tmp_path):
+    (tmp_path / "kit.spice").write_text(LIBRARY)
+    table = corners.load()
+    with pytest.raises(FrivetError, match="corner tt: .*kit.spice line 3 includes "
+                                          ".*parameters_tt.spice, which does not exist"):
+        bench.check_sections(table[:2], tmp_path / "kit.spice")
+
+
+def test_files_are_followed_down_and_into_lib_sections(tmp_path):
+    (tmp_path / "kit.spice").write_text(".lib tt\n.include 'a.spice'\n.endl tt\n"
+                                        ".lib ss\n.include missing_ss.spice\n.endl ss\n")
+    (tmp_path / "a.spice").write_text('* level one\n.lib "b.spice" fast\n')
+    (tmp_path / "b.spice").write_text(".lib slow\n.include nowhere.spice\n.endl slow\n"
+                                      ".lib fast\n.include c.spice\n.endl fast\n")
+    (tmp_path / "c.spice").write_text("* level three\n")
+    seen = bench.included_files(tmp_path / "kit.spice", "tt")
+    assert {path.name for path, _ in seen} == {"kit.spice", "a.spice", "b.spice", "c.spice"}
+
+    (tmp_path / "c.spice").unlink()
+    with pytest.raises(FrivetError, match="b.spice line 5 includes .*c.spice, which does not"):
+        bench.included_files(tmp_path / "kit.spice", "tt")
+
+
+def test_model_with_a_missing_kit_file_fails_before_any_run(tmp_path, monkeypatch, capsys):
+    library = tmp_path / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    library.parent.mkdir(parents=True)
+    library.write_text("".join(f".lib {name}\n.include corners/{name}.spice\n.endl {name}\n"
+                               for name in ("tt", "ss", "ff")))
+    (library.parent / "corners").mkdir()
+    for name in ("tt", "ff"):
+        (library.parent / "corners" / f"{name}.spice").write_text("* corner\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    status = cli.main(["model", str(CASES / "drv18.spice"), "--out", str(tmp_path / "model")])
+    assert status == 1
+    said = capsys.readouterr().err
+    assert "corner ss:" in said and "corners/ss.spice, which does not exist" in said
+    assert not (tmp_path / "model" / "runs").exists()
+
+
+def test_compare_with_a_missing_netlist_fails_before_any_run(tmp_path, capsys, monkeypatch):
+    require_ngspice()
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    model = tmp_path / "drv18"
+    model.mkdir()
+    shutil.copy(CASES / "models" / "drv18.ibs", model)
+    shutil.copy(CASES / "drv18.pinmap.json", model)
+    status = cli.main(["compare", str(model), "--corner", "tt",
+                       "--netlist", str(tmp_path / "none.spice"), "--out", str(tmp_path / "out")])
+    assert status == 1
+    said = capsys.readouterr().err
+    assert "cannot read" in said and "none.spice" in said
+    assert not (tmp_path / "out" / "transistor").exists()
 
 
 def test_kit_holds_the_corner_table():

@@ -120,9 +120,9 @@ def test_missing_waveform_names_the_corner(raws):
     broken = list(raws)
     pads = dict(broken[1].vt_pad)
     del pads[("falling", "fixture_vcc_50")]
-    broken[1] = replace(broken[1], vt_pad=pads, folder="runs/ss")
+    broken[1] = replace(broken[1], vt_pad=pads, folder="runs/ss", vt_folder="runs/ss/vt")
     with pytest.raises(FrivetError, match=r"\[Falling Waveform\] fixture_vcc_50: corner ss "
-                                          r"has no waveform \(runs/ss\)"):
+                                          r"has no waveform \(runs/ss/vt\)"):
         extract.waveform_tables(broken, FIXTURES)
 
 

@@ -6,8 +6,9 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, as_completed, wait
 from pathlib import Path
 from string import Template
 
@@ -80,20 +81,68 @@ def kit_sections(path=None):
 
 
 def check_sections(corners, path=None):
-    """Refuse a corner whose process is not a section of the kit's library,
-    before any run. ngspice would fail only after the other corners ran."""
-    sections = kit_sections(path)
+    """Refuse a corner whose process is not a section of the kit's library, or
+    whose section includes a file that is missing, before any run. ngspice
+    would fail only after the other corners ran."""
+    library = Path(path) if path else kit_library()
+    sections = kit_sections(library)
     known = {section.lower() for section in sections}
+    seen = set()
     for corner in corners:
         process = corner.process.lower()
         if process not in known:
             raise FrivetError(f"corner {corner.name}: process {corner.process!r} is not a "
-                              f"section of {path or kit_library()}, which holds "
-                              f"{', '.join(sections)}")
+                              f"section of {library}, which holds {', '.join(sections)}")
         if process.endswith("_mm") or process == "mc":
             raise FrivetError(f"corner {corner.name}: section {corner.process!r} draws "
                               "Monte Carlo or mismatch samples, and the processes of one "
                               "corner would each draw their own")
+        try:
+            included_files(library, corner.process, seen)
+        except FrivetError as error:
+            raise FrivetError(f"corner {corner.name}: {error}") from None
+
+
+INCLUDE_CARD = re.compile(r"^\s*\.(include|inc|lib)\s+[\"']?([^\"'\s]+)[\"']?\s*(\S+)?\s*$",
+                          re.IGNORECASE)
+SECTION_CARD = re.compile(r"^\s*\.(lib|endl)\s+(\S+)\s*$", re.IGNORECASE)
+
+
+def included_files(path, section=None, seen=None):
+    """Every file that a SPICE file includes, down to the last level.
+
+    With section given, only the cards of that .lib section of the file are
+    followed. A missing or unreadable file raises FrivetError naming it and
+    the card that includes it.
+    """
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if (path.resolve(), section) in seen:
+        return seen
+    seen.add((path.resolve(), section))
+    try:
+        lines = path.read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise FrivetError(f"cannot read {path}: {error.strerror}") from None
+
+    inside = section is None
+    for number, line in enumerate(lines, start=1):
+        bounds = SECTION_CARD.match(line)
+        if section is not None and bounds:
+            if bounds.group(2).lower() == section.lower():
+                inside = bounds.group(1).lower() == "lib"
+            continue
+        card = INCLUDE_CARD.match(line)
+        if not inside or not card:
+            continue
+        kind, name, part = card.groups()
+        if kind.lower() == "lib" and part is None:
+            continue
+        target = Path(name) if Path(name).is_absolute() else path.parent / name
+        if not target.is_file():
+            raise FrivetError(f"{path} line {number} includes {target}, which does not exist")
+        included_files(target, part if kind.lower() == "lib" else None, seen)
+    return seen
 
 
 def sweep_range(corners, supply_class):
@@ -109,6 +158,73 @@ def sweep_range(corners, supply_class):
 
 
 # ---- ngspice runs --------------------------------------------------------------
+
+POOL_THREAD = threading.local()
+
+
+class RunPool:
+    """Thread pool of ngspice runs that ends its own running children on a failure.
+
+    Leaving the block by an exception, a failed run among them, kills every
+    ngspice process that a run of this pool started and that still runs, by
+    its process id, and no other process.
+    """
+
+    def __init__(self, workers):
+        self.executor = ThreadPoolExecutor(max_workers=workers)
+        self.lock     = threading.Lock()
+        self.children = {}
+        self.stopped  = False
+        self.killed   = []
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        if kind is not None:
+            self.stop()
+        self.executor.shutdown(wait=True, cancel_futures=kind is not None)
+        return False
+
+    def submit(self, function, *args, **keywords):
+        return self.executor.submit(self.call, function, args, keywords)
+
+    def call(self, function, args, keywords):
+        POOL_THREAD.pool = self
+        try:
+            return function(*args, **keywords)
+        finally:
+            POOL_THREAD.pool = None
+
+    def started(self, process):
+        with self.lock:
+            self.children[process.pid] = process
+            stopped = self.stopped
+        if stopped:
+            process.kill()
+
+    def ended(self, process):
+        with self.lock:
+            self.children.pop(process.pid, None)
+
+    def stop(self):
+        """Kill the pool's ngspice children that still run."""
+        with self.lock:
+            self.stopped = True
+            running = list(self.children.values())
+        for process in running:
+            if process.poll() is None:
+                process.kill()
+                self.killed.append(process.pid)
+
+    def results(self, futures):
+        """Result of each future by key, raising the first failure at once."""
+        done, _ = wait(futures.values(), return_when=FIRST_EXCEPTION)
+        for future in done:
+            if future.exception() is not None:
+                raise future.exception()
+        return {key: future.result() for key, future in futures.items()}
+
 
 def run_ngspice(folder, deck_text, outputs, done_mark=None, deck_name="deck.spice"):
     """Run one batch ngspice process in its folder and check what it left.
@@ -129,19 +245,31 @@ def run_ngspice(folder, deck_text, outputs, done_mark=None, deck_name="deck.spic
         init.mkdir(exist_ok=True)
         (init / ".spiceinit").write_text("\n".join(INIT_LINES) + "\n")
         environment["SPICE_USERINIT_DIR"] = str(init.resolve())
+    pool = getattr(POOL_THREAD, "pool", None)
     try:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=environment,
-                                capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, env=environment,
+                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                   stdin=subprocess.DEVNULL, text=True)
     except FileNotFoundError as error:
         raise FrivetError("ngspice is not on PATH") from error
+    if pool is not None:
+        pool.started(process)
+    try:
+        stdout, stderr = process.communicate()
+    finally:
+        if pool is not None:
+            pool.ended(process)
+    if pool is not None and pool.stopped:
+        raise FrivetError(f"ngspice in {folder} was ended because another run of its "
+                          "pool failed")
 
-    log = result.stdout + result.stderr
+    log = stdout + stderr
     (folder / "run.log").write_text(log)
 
     errors = [line.strip() for line in log.splitlines() if ERROR_LINE.search(line)]
-    if result.returncode != 0:
+    if process.returncode != 0:
         said = f", first error '{errors[0]}'" if errors else ""
-        raise FrivetError(f"ngspice exited with {result.returncode} in {folder}{said} "
+        raise FrivetError(f"ngspice exited with {process.returncode} in {folder}{said} "
                           "(see run.log)")
     if errors:
         raise FrivetError(f"ngspice reported '{errors[0]}' in {folder}")
@@ -151,6 +279,72 @@ def run_ngspice(folder, deck_text, outputs, done_mark=None, deck_name="deck.spic
         if not (folder / name).is_file():
             raise FrivetError(f"ngspice left no {name} in {folder}")
     return log
+
+
+# ---- Run logs ------------------------------------------------------------------
+
+STAMP_LINE    = re.compile(r"^frivet run .*$", re.MULTILINE)
+TEMP_LINE     = re.compile(r"^Doing analysis at TEMP = (\S+)", re.MULTILINE)
+STEPPING_LINE = re.compile(r"\bstarting\b.*\bstepping\b", re.IGNORECASE)
+
+
+def stamp(pinmap, corner):
+    """Line that a corner's deck echoes, naming what made its results."""
+    return (f"frivet run {pinmap.cell} corner {corner.name} section {corner.process} "
+            f"temp {corner.temp:g} rail {corner.rail(pinmap.supply_class):g}")
+
+
+def read_log(path, done_mark):
+    path = Path(path)
+    try:
+        log = path.read_bytes().decode("utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise FrivetError(f"cannot read the ngspice log {path}: {error}") from None
+    if done_mark not in log:
+        raise FrivetError(f"{path} lacks '{done_mark}', so the run's log is not whole")
+    return log
+
+
+def check_made_by(folder, pinmap, corner, done_mark):
+    """The results in folder came from the corner's process.
+
+    Its deck echoes the corner, kit section and rail, and ngspice states the
+    temperature of each analysis, so a run folder of another corner, or a
+    column filled from the wrong one, is refused.
+    """
+    path = Path(folder) / "run.log"
+    log = read_log(path, done_mark)
+    wanted = stamp(pinmap, corner)
+    found = STAMP_LINE.findall(log)
+    if found != [wanted]:
+        raise FrivetError(f"{path}: the run states {found or 'nothing'}, but its results "
+                          f"fill column {corner.column} ('{wanted}')")
+    temperatures = TEMP_LINE.findall(log)
+    if not temperatures:
+        raise FrivetError(f"{path}: ngspice states no analysis temperature")
+    for text in temperatures:
+        if abs(float(text) - corner.temp) > 1e-6:
+            raise FrivetError(f"{path}: ngspice ran an analysis at {text} C, corner "
+                              f"{corner.name} is at {corner.temp:g} C")
+
+
+def stepping_starts(path, done_mark):
+    """Starts of gmin stepping and of source stepping in one ngspice log.
+
+    Each start is a fall back from Newton iterations at one operating point.
+    A log that is missing, cut short or holds a start of an unknown kind
+    raises FrivetError.
+    """
+    log = read_log(path, done_mark)
+    counts = {"gmin": 0, "source": 0}
+    for line in log.splitlines():
+        if not STEPPING_LINE.search(line):
+            continue
+        kinds = [kind for kind in counts if kind in line.lower()]
+        if len(kinds) != 1:
+            raise FrivetError(f"{path}: '{line.strip()}' is a stepping start of no known kind")
+        counts[kinds[0]] += 1
+    return counts
 
 
 def read_wrdata(path, columns, names=None):
@@ -287,7 +481,7 @@ def corner_deck(pinmap, netlist, corner, corners, gates=None):
         CELL=pinmap.cell, CORNER=corner.name, PDK_ROOT=pdk_root(), PROCESS=corner.process,
         NETLIST=Path(netlist).resolve(), TEMP=f"{corner.temp:g}", RAIL=f"{rail:g}",
         OPTIONS=OPTIONS, DUTS=duts, SWEEP_START=f"{start:g}", SWEEP_STOP=f"{stop:g}",
-        SWEEP_STEP=f"{SWEEP_STEP:g}", AC_RUNS=ac_runs)
+        SWEEP_STEP=f"{SWEEP_STEP:g}", AC_RUNS=ac_runs, STAMP=stamp(pinmap, corner))
 
 
 def vt_copies(fixtures):
@@ -320,7 +514,7 @@ def vt_deck(pinmap, netlist, corner, fixtures, gates=None):
         NETLIST=Path(netlist).resolve(), TEMP=f"{corner.temp:g}", RAIL=f"{rail:g}",
         OPTIONS=OPTIONS, COPIES="\n\n".join(copies), VT_STEP=f"{VT_STEP:g}",
         VT_STOP=f"{EDGE_ZERO + EDGE_WINDOW:g}",
-        VT_VECTORS=" ".join(vt_vectors(pinmap, fixtures)))
+        VT_VECTORS=" ".join(vt_vectors(pinmap, fixtures)), STAMP=stamp(pinmap, corner))
 
 
 def corner_outputs():
@@ -401,13 +595,16 @@ def read_corner(folder, corner, rail, start, stop, pinmap, fixtures):
 
     ramp = read_wrdata(folder / "ramp.txt", 3)
     vt_time, vt_pad = read_vt(folder / VT_FOLDER, pinmap, fixtures)
+    check_made_by(folder, pinmap, corner, DONE_MARK)
+    check_made_by(folder / VT_FOLDER, pinmap, corner, VT_DONE_MARK)
 
     return RawCorner(corner=corner, rail=rail, pad_voltage=grid,
                      i_low=iv[:, 1], i_high=iv[:, 2], i_hiz=iv[:, 3],
                      ac_bias=np.array(planned), ac_frequency=frequency,
                      ac_current=np.array(currents), ramp_time=ramp[:, 0],
                      ramp_voltage=ramp[:, 1], ramp_current=ramp[:, 2],
-                     vt_time=vt_time, vt_pad=vt_pad, folder=str(folder))
+                     vt_time=vt_time, vt_pad=vt_pad, folder=str(folder),
+                     vt_folder=str(folder / VT_FOLDER))
 
 
 def run_sweeps(pinmap, netlist, corner, corners, folder, gates=None):
@@ -465,7 +662,7 @@ def run_corners(pinmap, netlist, corners, fixtures, run_folder, gates=None):
     """
     run_folder = Path(run_folder)
     seconds = {}
-    with ProcessPoolExecutor(max_workers=min(workers(), 2 * len(corners))) as pool:
+    with RunPool(min(workers(), 2 * len(corners))) as pool:
         futures = {}
         for kind, corner in corner_jobs(corners):
             folder = run_folder / corner.name
@@ -476,16 +673,11 @@ def run_corners(pinmap, netlist, corners, fixtures, run_folder, gates=None):
                 folder = folder / VT_FOLDER
                 futures[pool.submit(run_switching, pinmap, netlist, corner, fixtures,
                                     folder, gates)] = (kind, corner, folder)
-        try:
-            for future in as_completed(futures):
-                kind, corner, folder = futures[future]
-                seconds[(corner.name, kind)] = future.result()
-                progress(f"bench   {pinmap.cell} {corner.name:<3} {JOB_TITLES[kind]} done in "
-                         f"{seconds[(corner.name, kind)]:5.1f} s  {folder}")
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+        for future in as_completed(futures):
+            kind, corner, folder = futures[future]
+            seconds[(corner.name, kind)] = future.result()
+            progress(f"bench   {pinmap.cell} {corner.name:<3} {JOB_TITLES[kind]} done in "
+                     f"{seconds[(corner.name, kind)]:5.1f} s  {folder}")
 
     raws = [read_run(pinmap, corner, corners, fixtures, run_folder / corner.name)
             for corner in corners]

@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from frivet import MANUFACTURER, FrivetError, __version__, correlation
+from frivet import MANUFACTURER, FrivetError, __version__, correlation, records
 from frivet import corners as corner_table
 from frivet import pinmap as pinmaps
 
@@ -58,7 +58,7 @@ def command_model(args):
     written = modelling.build(netlist, Path(args.pinmap) if args.pinmap else None, out,
                               corner_table.load(args.corners),
                               command=" ".join(["frivet model", *sys.argv[2:]]),
-                              revision=correlation.commit(), loads_path=args.loads,
+                              revision=records.commit(), loads_path=args.loads,
                               holds=holds(args.hold), manufacturer=args.manufacturer)
     for path in written:
         print(path)
@@ -120,11 +120,10 @@ def annotate(model_dir, paths, corners, runs_named, report=None):
     pinmap, _, _, _ = compare.read_model(model_dir)
     found = correlation.gather(paths, pinmap.cell, corners)
     correlation.check_inputs(found, corners, pinmap.supply_class,
-                             compare.model_files(model_dir)[1], correlation.commit())
-    names, bounds = correlation.spec_rows()
+                             records.model_files(model_dir)[1], records.commit())
     if report is not None:
-        correlation.check_against_report(found, report, pinmap.cell, names)
-    path = correlation.annotate(model_dir, found, corners, runs_named, bounds)
+        correlation.check_against_report(found, report, pinmap.cell, correlation.spec_rows())
+    path = correlation.annotate(model_dir, found, corners, runs_named)
     print(f"correlation of {len(found)} runs written to {path} and "
           f"{Path(model_dir) / 'report.md'}", file=sys.stderr)
     return path
@@ -133,15 +132,13 @@ def annotate(model_dir, paths, corners, runs_named, report=None):
 def command_correlate(args):
     corners = corner_table.load(args.corners)
     if args.signoff:
-        from frivet import compare
-
-        cell = pinmaps.load(compare.model_files(args.model_dir)[1]).cell
+        cell = pinmaps.load(records.model_files(args.model_dir)[1]).cell
         paths, report = correlation.signoff_records(args.signoff, cell)
         annotate(args.model_dir, paths, corners,
                  f"by sign-off's benches (their records under {args.signoff}/spec)", report)
         return 0
     folders = [Path(folder) for folder in (args.runs or [Path(args.model_dir) / "compare"])]
-    paths = sorted(path for folder in folders for path in folder.rglob(correlation.RECORD))
+    paths = sorted(path for folder in folders for path in folder.rglob(records.RECORD))
     annotate(args.model_dir, paths, corners,
              f"by frivet compare runs under {', '.join(str(f) for f in folders)}")
     return 0
@@ -169,7 +166,7 @@ def command_check(args):
             print(f"{corner.name} {name} = {value:.4f}")
         print(f"check   {corner.name} done at {time.monotonic() - started:5.1f} s  {folder}",
               file=sys.stderr)
-        paths += [folder / correlation.RECORD, folder / "tran" / correlation.RECORD]
+        paths += [folder / records.RECORD, folder / "tran" / records.RECORD]
     annotate(args.model_dir, paths, corners,
              f"by 'frivet check {args.model_dir} --netlist {args.netlist}' "
              f"(runs under {out})")

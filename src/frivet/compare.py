@@ -5,14 +5,15 @@
 import csv
 import os
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from frivet import FrivetError, correlation, ibis, pinmap as pinmaps, playback, report, transient
+from frivet import FrivetError, ibis, pinmap as pinmaps, playback, records, report, transient
 from frivet import loads as loadlist
-from frivet.bench import OPTIONS, STATE_SUFFIX, buffer_lines, pdk_root, run_ngspice
+from frivet.bench import (OPTIONS, STATE_SUFFIX, RunPool, buffer_lines, included_files, pdk_root,
+                          run_ngspice)
 from frivet.corners import by_name
+from frivet.records import model_files
 
 DONE_MARK   = "frivet dc comparison done"
 KU_KD       = {"drive_high": (1, 0), "drive_low": (0, 1), "high_z": (0, 0)}
@@ -62,6 +63,7 @@ def setting(corners, supply_class, corner_name=None, netlist=None, out=None):
                    if not environment.get(key)]
         if missing:
             raise FrivetError(f"SIGNOFF_CORNER is set but {', '.join(missing)} is not")
+        included_files(environment["SIGNOFF_HEADER"])
         header = '.include "{}"'.format(environment["SIGNOFF_HEADER"])
         netlist = Path(environment["SIGNOFF_NETLIST"])
         out = Path(environment["SIGNOFF_DIR"])
@@ -152,21 +154,6 @@ def read_levels(log, loads, folder):
 
 # ---- Model folder --------------------------------------------------------------
 
-def model_files(model_dir):
-    """The IBIS file and the pin map of a model folder, found by their suffixes."""
-    folder = Path(model_dir)
-    if not folder.is_dir():
-        raise FrivetError(f"no model folder at {folder}")
-    found = {}
-    for suffix in (".ibs", ".pinmap.json"):
-        paths = sorted(folder.glob(f"*{suffix}"))
-        if len(paths) != 1:
-            raise FrivetError(f"{folder}: {len(paths)} files ending in {suffix}, "
-                              "a model folder holds one")
-        found[suffix] = paths[0]
-    return found[".ibs"], found[".pinmap.json"]
-
-
 def read_model(model_dir):
     """Pin map, parsed file and the [Model] of the pin map's cell."""
     ibs_path, pinmap_path = model_files(model_dir)
@@ -193,18 +180,17 @@ def compare_dc(model_dir, corners, corner_name=None, netlist=None, loads_path=No
     loads = loadlist.single_ended(loads)
 
     where.out.mkdir(parents=True, exist_ok=True)
-    correlation.clear(where.out)
-    used = correlation.inputs(where, loads_path, model_files(model_dir)[1])
+    records.clear(where.out)
+    used = records.inputs(where, loads_path, model_files(model_dir)[1])
     (where.out / "model").mkdir(exist_ok=True)
     (where.out / "model" / "playback.spice").write_text(
         playback.library(parsed, f"playback of {ibs_path}"))
 
     runs = {"transistor": (transistor_deck(pinmap, loads, where), where.out / "transistor"),
             "model":      (model_deck(model, loads, where), where.out / "model")}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(run_ngspice, folder, deck, [], DONE_MARK)
-                   for name, (deck, folder) in runs.items()}
-        logs = {name: future.result() for name, future in futures.items()}
+    with RunPool(2) as pool:
+        logs = pool.results({name: pool.submit(run_ngspice, folder, deck, [], DONE_MARK)
+                             for name, (deck, folder) in runs.items()})
 
     transistor = read_levels(logs["transistor"], loads, runs["transistor"][1])
     modelled = read_levels(logs["model"], loads, runs["model"][1])
@@ -215,7 +201,7 @@ def compare_dc(model_dir, corners, corner_name=None, netlist=None, loads_path=No
     result = figures(levels)
     report.write_dc(f"{cell} at {where.corner.name}", levels, result, where.out)
     worst = {name: f"{level.load} {level.state}" for name, level in worst_levels(levels).items()}
-    correlation.record(where.out, "dc", cell, where.corner.name, correlation.printed(result),
+    records.record(where.out, "dc", cell, where.corner.name, records.printed(result),
                        worst, [], ibs_path, used)
     return levels
 
@@ -231,8 +217,8 @@ def compare_tran(model_dir, corners, corner_name=None, netlist=None, loads_path=
     _, loads = loadlist.load(loads_path)
     loads = loadlist.single_ended(loads)
     where.out.mkdir(parents=True, exist_ok=True)
-    correlation.clear(where.out)
-    used = correlation.inputs(where, loads_path, model_files(model_dir)[1])
+    records.clear(where.out)
+    used = records.inputs(where, loads_path, model_files(model_dir)[1])
     return transient.run(pinmap, parsed, model, loads, where, f"playback of {ibs_path}",
                          (ibs_path, used))
 

@@ -2,162 +2,20 @@
 # correlation.py    measured correlation in [Notes] and report.md
 # ------------------------------------------------------------------------------
 
-import hashlib
 import json
-import os
 import re
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
 from frivet import ROOT, FrivetError, ibis
-from frivet.loads import DEFAULT
+from frivet.bounds import bound
+from frivet.records import KINDS, RECORD, file_digest, file_hash, model_files, read_record
 
-RECORD       = "figures.json"
-KINDS        = ("dc", "tran")
 TITLE        = "Measured correlation."
 REPORT_TITLE = "## 6. Measured correlation"
 DIGEST_CHARS = 20
 CLASS_NAMES  = {"series_r": "series R", "shunt_c": "shunt C", "pull_rail": "pull to rail"}
 FIGURE_NAMES = {"fixture_error_mv": "fixture replay", "solver_error_mv": "own solver"}
-INCLUDE      = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
-
-
-# ---- Provenance ----------------------------------------------------------------
-
-def commit():
-    """Short hash of the checkout, marked when the tree has changes."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                              capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return head + ("+changes" if dirty else "")
-
-
-def command_line():
-    """The frivet command as typed."""
-    return " ".join(["frivet", *sys.argv[1:]])
-
-
-def model_digest(text, left_out=("[notes]",)):
-    """SHA-256 of an IBIS file with its [Notes] block, or the blocks named,
-    left out.
-
-    The writer never starts a wrapped text line with [, so a block runs to
-    the next line that does.
-    """
-    kept, inside = [], False
-    for line in text.splitlines(keepends=True):
-        if line.startswith("["):
-            inside = line.lower().startswith(left_out)
-        if not inside:
-            kept.append(line)
-    return hashlib.sha256("".join(kept).encode("latin-1")).hexdigest()
-
-
-def same_model(first, second):
-    """Two IBIS texts equal outside [Notes] and [Source], which name the commit
-    and the runs."""
-    blocks = ("[notes]", "[source]")
-    return model_digest(first, blocks) == model_digest(second, blocks)
-
-
-def file_digest(path):
-    try:
-        return model_digest(Path(path).read_bytes().decode("latin-1"))
-    except OSError as error:
-        raise FrivetError(f"cannot read {path}: {error}") from error
-
-
-# ---- Run records ---------------------------------------------------------------
-
-def printed(values):
-    """Figures as frivet compare prints them, to four decimals."""
-    return {name: float(f"{value:.4f}") for name, value in values.items()}
-
-
-def file_hash(path):
-    try:
-        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-    except OSError as error:
-        raise FrivetError(f"cannot read {path}: {error}") from error
-
-
-def netlist_cards(path, depth=0):
-    """A netlist's cards, comments left out and includes read in place."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise FrivetError(f"cannot read {path}: {error}") from error
-    cards = []
-    for line in lines:
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        match = INCLUDE.match(line)
-        if match and depth < 8:
-            included = Path(match.group(1))
-            cards += netlist_cards(included if included.is_absolute() else
-                                   path.parent / included, depth + 1)
-        else:
-            cards.append(line.rstrip())
-    return cards
-
-
-def netlist_hash(path):
-    """SHA-256 of a netlist's cards. Sign-off hands each bench a file of its own
-    that includes the cell's netlist under a comment naming the bench."""
-    return hashlib.sha256("\n".join(netlist_cards(path)).encode()).hexdigest()
-
-
-def inputs(setting, loads_path, pinmap_path):
-    """What a comparison's figures rest on besides the model: netlist, load list,
-    pin map, and the corner's rail and temperature as run."""
-    temperature = float(os.environ.get("SIGNOFF_TEMP", setting.corner.temp))
-    return {"netlist": netlist_hash(setting.netlist), "loads": file_hash(loads_path or DEFAULT),
-            "pinmap": file_hash(pinmap_path), "rail": setting.rail,
-            "temperature": temperature, "signoff": "SIGNOFF_DIR" in os.environ}
-
-
-def clear(folder):
-    """Drop the record of an earlier run, so a run that fails leaves none."""
-    (Path(folder) / RECORD).unlink(missing_ok=True)
-
-
-def record(folder, kind, cell, corner, figures, worst, untimed, model_path, used):
-    """figures.json of one comparison run, for frivet correlate."""
-    entry = {"kind": kind, "cell": cell, "corner": corner, "figures": figures,
-             "worst": worst, "untimed": untimed, "command": command_line(),
-             "commit": commit(), "model_file": str(model_path),
-             "model_digest": file_digest(model_path), "inputs": used,
-             "signoff_dir": os.environ.get("SIGNOFF_DIR")}
-    path = Path(folder) / RECORD
-    temporary = path.with_name(path.name + ".partial")
-    temporary.write_text(json.dumps(entry, indent=1) + "\n")
-    os.replace(temporary, path)
-    return path
-
-
-def read_record(path):
-    try:
-        entry = json.loads(Path(path).read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise FrivetError(f"{path}: {error}") from error
-    wanted = ("kind", "cell", "corner", "figures", "worst", "untimed", "command", "commit",
-              "model_digest", "inputs")
-    missing = [key for key in wanted if key not in entry]
-    if missing or entry.get("kind") not in KINDS:
-        raise FrivetError(f"{path}: not a comparison record (missing {', '.join(missing)} "
-                          f"or kind {entry.get('kind')!r})")
-    for name, value in entry["figures"].items():
-        if not isinstance(value, (int, float)) or value != value:
-            raise FrivetError(f"{path}: figure {name} is {value!r}, not a number")
-    entry["path"] = str(path)
-    return entry
 
 
 def gather(paths, cell, corners):
@@ -240,29 +98,28 @@ def check_against_report(found, report, cell, limits):
                               f"{max(values):.4f}; the run folders are not sign-off's last run")
 
 
-# ---- Bounds --------------------------------------------------------------------
+# ---- Locked rows ---------------------------------------------------------------
 
 def spec_rows(folder=None):
-    """Figure of each locked [[spec]] row by row name, and its bound by figure."""
+    """Figure of each locked [[spec]] row by row name.
+
+    Sign-off's report.json names its figures by row, and the records by
+    figure. The bounds themselves are the product's (frivet.bounds).
+    """
     folder = Path(folder) if folder else ROOT / "signoff"
-    names, bounds = {}, {}
-    for path in sorted(folder.glob("frivet*.limits.toml")):
+    paths = sorted(folder.glob("frivet*.limits.toml"))
+    if not paths:
+        raise FrivetError(f"no locked limits file (frivet*.limits.toml) in {folder}")
+    names = {}
+    for path in paths:
         try:
             table = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise FrivetError(f"{path}: {error}") from error
-        for row in table.get("spec", []):
-            names[row["name"]] = row["figure"]
-            if "max" in row:
-                bounds[row["figure"]] = float(row["max"])
-    return names, bounds
-
-
-def bound(bounds, cell, kind, name):
-    figure = f"{cell}_{kind}.{name}"
-    if figure not in bounds:
-        raise FrivetError(f"no locked [[spec]] row bounds {figure}")
-    return bounds[figure]
+            for row in table.get("spec", []):
+                names[row["name"]] = row["figure"]
+        except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+            raise FrivetError(f"{path}: not a limits file with [[spec]] rows of name and "
+                              f"figure ({error!r})") from error
+    return names
 
 
 # ---- Text ----------------------------------------------------------------------
@@ -283,7 +140,7 @@ def figure_phrase(name, value, limit):
     return f"{class_name(name)} {value:.3f} mV over {limit:g} mV"
 
 
-def corner_paragraph(corner, dc, tran, bounds, cell):
+def corner_paragraph(corner, dc, tran):
     ratios = [f"{class_name(name)} {value:.3f}" for name, value in tran["figures"].items()
               if name.startswith("timing_ratio_")]
     errors = [f"{class_name(name)} {value:.3f} mV" for name, value in dc["figures"].items()
@@ -301,7 +158,7 @@ def corner_paragraph(corner, dc, tran, bounds, cell):
     misses = []
     for kind, entry in (("tran", tran), ("dc", dc)):
         for name, value in entry["figures"].items():
-            limit = bound(bounds, cell, kind, name)
+            limit = bound(name)
             if value > limit:
                 where = entry["worst"].get(name)
                 misses.append(figure_phrase(name, value, limit)
@@ -322,22 +179,22 @@ def wrappable(command, longest=40):
     return " ".join(words)
 
 
-def paragraphs(found, corners, cell, digest, bounds):
+def paragraphs(found, corners, digest):
     """The correlation block of [Notes], one paragraph per corner."""
     head = (f"{TITLE} This model was played back in ngspice against fresh transistor runs "
             "of its netlist into loads that the extraction never saw, both input edges, "
             f"at {', '.join(corner.name for corner in corners)}. A timing ratio is abs(dt) "
             "over max(0.05 t, 2 ps) at the 20, 50 and 80% crossings of the transistor's "
             "swing, t from the input's 50% crossing, and its bound is "
-            f"{bound(bounds, cell, 'tran', 'timing_ratio_series_r'):g}. A DC error is the "
+            f"{bound('timing_ratio_series_r'):g}. A DC error is the "
             "worst settled level error in mV, bound "
-            f"{bound(bounds, cell, 'dc', 'dc_error_mv_series_r'):g}. The fixture replay "
+            f"{bound('dc_error_mv_series_r'):g}. The fixture replay "
             "drives the model into its own V-t fixtures at 0.5, 1 and 2 times C_comp, "
-            f"bound {bound(bounds, cell, 'tran', 'fixture_error_mv'):g} mV.")
+            f"bound {bound('fixture_error_mv'):g} mV.")
     lines = [head]
     for corner in corners:
         lines.append(corner_paragraph(corner, found[(corner.name, "dc")],
-                                      found[(corner.name, "tran")], bounds, cell))
+                                      found[(corner.name, "tran")]))
 
     commands = sorted({wrappable(entry["command"]) for entry in found.values()})
     commits = sorted({entry["commit"] for entry in found.values()})
@@ -363,14 +220,12 @@ def split_notes(notes):
     return kept
 
 
-def annotate(model_dir, found, corners, runs_named, bounds):
+def annotate(model_dir, found, corners, runs_named):
     """Write the correlation into [Notes] of the model's file and into report.md.
 
     Refuses when a record was measured on a file other than the one in the
     folder outside [Notes], and checks the rewritten file again.
     """
-    from frivet.compare import model_files
-
     ibs_path, _ = model_files(model_dir)
     digest = file_digest(ibs_path)
     stale = [entry["path"] for entry in found.values() if entry["model_digest"] != digest]
@@ -379,18 +234,17 @@ def annotate(model_dir, found, corners, runs_named, bounds):
                           f"{', '.join(stale)} measured")
 
     parsed = ibis.read(ibs_path)
-    cell = parsed.models[0].name
-    block = paragraphs(found, corners, cell, digest, bounds)
+    block = paragraphs(found, corners, digest)
     parsed.notes = "\n".join(split_notes(parsed.notes) + block)
     ibis.save(parsed, ibs_path)
     if file_digest(ibs_path) != digest:
         raise FrivetError(f"{ibs_path}: the rewrite changed the file outside [Notes]")
 
-    report_section(Path(model_dir) / "report.md", found, corners, cell, bounds, runs_named)
+    report_section(Path(model_dir) / "report.md", found, corners, runs_named)
     return ibs_path
 
 
-def report_section(path, found, corners, cell, bounds, runs_named):
+def report_section(path, found, corners, runs_named):
     """Section 6 of report.md, replaced where it stands."""
     try:
         text = path.read_text()
@@ -416,11 +270,11 @@ def report_section(path, found, corners, cell, bounds, runs_named):
             for kind, entry, name in (("tran", tran, f"timing_ratio_{load_class}"),
                                       ("dc", dc, f"dc_error_mv_{load_class}")):
                 value = entry["figures"][name]
-                mark = "*" if value > bound(bounds, cell, kind, name) else ""
+                mark = "*" if value > bound(name) else ""
                 cells.append(f"{value:.3f}{mark}")
         for name in ("fixture_error_mv", "solver_error_mv"):
             value = tran["figures"][name]
-            cells.append(f"{value:.3f}{'*' if value > bound(bounds, cell, 'tran', name) else ''}")
+            cells.append(f"{value:.3f}{'*' if value > bound(name) else ''}")
         lines.append(f"| {corner.name} | " + " | ".join(cells) + " |")
 
     lines += ["", "The untimed edges, whose settled swing is under half the rail, are listed "

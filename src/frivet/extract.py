@@ -703,7 +703,7 @@ def window_end(raws, name):
         time = present(raw.vt_time, float)
         if time.ndim != 1 or time.size < 2:
             raise FrivetError(f"{name}: corner {raw.corner.name} has no V-t run "
-                              f"({raw.folder or 'no folder'})")
+                              f"({raw.vt_folder or 'no folder'})")
         ends.append(time[-1])
     end = np.floor(min(ends) / VT_ROW_STEP + 1e-6) * VT_ROW_STEP
     if end <= 0:
@@ -775,7 +775,7 @@ def waveform_tables(raws, fixtures):
                 pad = raw.vt_pad.get((edge, fixture.name))
                 if pad is None:
                     raise FrivetError(f"{name}: corner {raw.corner.name} has no waveform "
-                                      f"({raw.folder or 'no folder'})")
+                                      f"({raw.vt_folder or 'no folder'})")
                 columns[fixture.name].append((present(raw.vt_time, float),
                                               present(pad, float)))
             ends.append(table_end(columns[fixture.name], window_end(raws, name), name))

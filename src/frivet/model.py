@@ -176,13 +176,35 @@ def checks(model, raws, fixtures):
     return figures
 
 
-def write_times(path, passed, seconds, corners_done, built):
+def stepping_starts(run_folder, corners, with_pass):
+    """Starts of gmin and source stepping of each ngspice process of the build,
+    by process name as in times.json, with a warning for each that fell back."""
+    run_folder = Path(run_folder)
+    logs = {}
+    if with_pass:
+        logs["netlist_pass"] = (run_folder / "pins", discover.DONE_MARK)
+    for kind, corner in bench.corner_jobs(corners):
+        folder = run_folder / corner.name
+        logs[f"{corner.name} {kind}"] = ((folder, bench.DONE_MARK) if kind == "sweeps" else
+                                         (folder / bench.VT_FOLDER, bench.VT_DONE_MARK))
+    counts = {}
+    for name, (folder, mark) in logs.items():
+        counts[name] = bench.stepping_starts(folder / "run.log", mark)
+        if any(counts[name].values()):
+            bench.progress(f"warning: ngspice started gmin stepping at {counts[name]['gmin']} "
+                           f"and source stepping at {counts[name]['source']} operating points "
+                           f"in {folder}/run.log")
+    return counts
+
+
+def write_times(path, passed, seconds, corners_done, built, stepping):
     """Wall time of the netlist pass, of each corner process, of the pass and
-    the corners together and of the whole build, for bench/model_time.py."""
+    the corners together and of the whole build, for bench/model_time.py, and
+    the stepping starts of each process."""
     record = {"netlist_pass": passed,
               "processes": {f"{corner} {kind}": value
                             for (corner, kind), value in seconds.items()},
-              "pass_and_corners": corners_done, "build": built}
+              "pass_and_corners": corners_done, "build": built, "stepping": stepping}
     path.parent.mkdir(parents=True, exist_ok=True)
     write_atomic(path, json.dumps(record, indent=1) + "\n")
 
@@ -247,10 +269,13 @@ def build(netlist, pinmap_path, out, corners, command, revision, loads_path=None
     gates = discover.output_gates(graph, pinmap)
     raws, seconds = bench.run_corners(pinmap, netlist, corners, fixtures, out / "runs", gates)
     corners_done = time.monotonic() - started
+    stepping = stepping_starts(out / "runs", corners, with_pass=pinmap_path is None)
     ibis_file, figures = assemble(pinmap, raws, fixtures, command, revision,
                                   found=truth is not None, manufacturer=manufacturer)
     figures["truth"] = truth
     figures["seconds"] = seconds
+    figures["stepping"] = stepping
+    figures["netlist_pass"] = passed if pinmap_path is None else None
     ibis.quantise(ibis_file)
 
     stem = pinmap.cell.lower()
@@ -266,5 +291,5 @@ def build(netlist, pinmap_path, out, corners, command, revision, loads_path=None
 
     report_path = report.write(parsed, raws, out, figures)
     write_times(out / "runs" / "times.json", passed, seconds, corners_done,
-                time.monotonic() - started)
+                time.monotonic() - started, stepping)
     return [ibs_path, playback_path, pinmap_copy, report_path]

@@ -28,4 +28,5 @@ class RawCorner:
     ramp_current: np.ndarray     # A
     vt_time:      np.ndarray | None = None     # V-t runs, s from the input ramp's start
     vt_pad:       dict = field(default_factory=dict)  # (edge, fixture) to pad voltage, V
-    folder:       str = ""                     # run folder, for messages
+    folder:       str = ""                     # I-V run folder, for messages
+    vt_folder:    str = ""                     # V-t run folder, for messages

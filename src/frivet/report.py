@@ -67,6 +67,19 @@ def write(parsed, raws, out, figures):
         c_comp = getattr(model.c_comp, raw.corner.column)
         lines.append(f"| {raw.corner.column} | {raw.corner.name} | {raw.rail:g} | "
                      f"{raw.corner.temp:g} | {c_comp * 1e12:.4f} | {raw.folder} |")
+    stepping = figures.get("stepping")
+    if stepping is not None:
+        lines += ["", "Each ngspice process of the build is listed below with the number of "
+                  "operating points at which it fell back from Newton iterations to gmin "
+                  "stepping or to source stepping, read from its run.log.", "",
+                  "| Process | Wall time (s) | gmin stepping | Source stepping |",
+                  "|---|---|---|---|"]
+        seconds = {f"{corner} {kind}": value
+                   for (corner, kind), value in figures.get("seconds", {}).items()}
+        seconds["netlist_pass"] = figures.get("netlist_pass")
+        for name, counts in stepping.items():
+            wall = f"{seconds[name]:.1f}" if seconds.get(name) is not None else "not timed"
+            lines.append(f"| {name} | {wall} | {counts['gmin']} | {counts['source']} |")
     lines += ["", "Each I-V table holds the rows listed below.", "",
               "| Table | Rows | First row (V) | Last row (V) |", "|---|---|---|---|"]
     for attribute, title, _ in TABLES:

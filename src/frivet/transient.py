@@ -4,15 +4,15 @@
 
 import csv
 from time import monotonic
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from frivet import FrivetError, correlation, playback, report, solver, switching, timing
+from frivet import FrivetError, playback, records, report, solver, switching, timing
 from frivet.bench import (EDGE_MATCH, EDGE_START, EDGE_WINDOW, EDGE_ZERO, OPTIONS, VT_STEP,
-                          edge_zero, input_net, read_wrdata, run_ngspice, switching_lines)
+                          RunPool, edge_zero, input_net, read_wrdata, run_ngspice,
+                          switching_lines)
 from frivet.raw import EDGES
 
 DONE_MARK     = "frivet transient comparison done"
@@ -319,7 +319,7 @@ def compare(pinmap, parsed, model, loads, setting, source):
     jobs = {"transistor": (transistor_text, out / "transistor"),
             "model":      (model_text, out / "model")}
     # The own solver steps the same model while the two ngspice runs go on
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with RunPool(2) as pool:
         futures = {name: pool.submit(run_ngspice, folder, text, ["waves.txt"], DONE_MARK)
                    for name, (text, folder) in jobs.items()}
         started = monotonic()
@@ -327,8 +327,7 @@ def compare(pinmap, parsed, model, loads, setting, source):
         solved, result = solve_runs(circuit, solver_runs,
                                     f"own solver, {model.name} at {setting.corner.name}")
         seconds = monotonic() - started
-        for future in futures.values():
-            future.result()
+        pool.results(futures)
 
     transistor = read_waves(out / "transistor", transistor_runs, with_inputs=True)
     modelled   = read_waves(out / "model", model_runs, with_inputs=False)
@@ -387,8 +386,8 @@ def record(setting, cell, result, crossings, untimed, fixtures, own, model_path,
                                  f"{item.c_scale:g}")
     worst["solver_error_mv"] = " ".join(str(part) for part in own.key)
     edges = [{"load": item.load, "edge": item.edge, "swing": item.swing} for item in untimed]
-    correlation.record(setting.out, "tran", cell, setting.corner.name,
-                       correlation.printed(result), worst, edges, model_path, used)
+    records.record(setting.out, "tran", cell, setting.corner.name,
+                       records.printed(result), worst, edges, model_path, used)
 
 
 def write_crossings(crossings, path):

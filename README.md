@@ -62,6 +62,14 @@ one ngspice run at tt. The folder then holds the files listed below.
 | `report.md`, `plots/` | corner runs, C_comp, table sizes and errors, I-V and V-t plots, Ku and Kd, the netlist pass's truth table, the measured correlation |
 | `runs/pins/`, `runs/CORNER/`, `runs/CORNER/vt/` | the decks, logs and raw results of the netlist pass and of each corner's two processes, and `runs/times.json` |
 
+Any other buffer is built and checked by the same two commands, with its own
+netlist. The model folder then takes the netlist file's name, and the check
+judges each figure against the specification's bounds, which are the same
+for every buffer (Frivet method, section 7).
+
+    .venv/bin/frivet model path/to/mybuf.spice
+    .venv/bin/frivet check build/models/mybuf --netlist path/to/mybuf.spice
+
 [Manufacturer] holds the text of `frivet model --manufacturer TEXT`, and
 without the option the words "Not given (frivet model --manufacturer)". The
 [Package] values are zero, because the model is taken at the die pad.
@@ -74,7 +82,11 @@ pins` and `frivet model` alike. A held level is recorded in the pin map and in
 the IBIS file's [Notes]. An input that reaches no device is held low, with a
 warning on the terminal and a line in [Notes]. `frivet model --pinmap FILE`
 builds from a given pin map instead. A corner whose process is not a section
-of the kit's library is refused before any run.
+of the kit's library, and a netlist or kit file that a deck would include but
+that is missing, are refused before any run. An ngspice process that falls
+back from Newton iterations to gmin or source stepping is named on the
+terminal with its count, and every process's count stands in `report.md` and
+`runs/times.json`.
 
     .venv/bin/frivet pins tests/cases/drv33.spice
 
