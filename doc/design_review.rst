@@ -687,3 +687,188 @@ ngspice releases before the last iterations. The ff sweep of three copies
 fell from 34.4 to 35.5 s to 5.0 to 5.1 s, and the swept currents moved by at
 most 1.05 uA at ss (9.7e-6 of the current, inside reltol) and 1e-11 A at tt
 and ff. Every written table came out unchanged.
+
+8. Fourth review: repairs
+-------------------------
+
+The fourth review ran ``.ci/run`` at commit f381de5 and then built and
+checked a 1.8 V inverting buffer that the project has not been given, as a
+new user would. The failing cases it found are listed below with the fix and
+the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or the reason for none
+     - Test or run that covers it
+   * - R1
+     - ``frivet check`` on a buffer named in no locked limits file stopped
+       after 231 s of runs with ``no locked [[spec]] row bounds
+       CELL_tran.timing_ratio_series_r``, and no correlation reached the
+       model. The bounds were looked up by cell name in ``signoff/``.
+     - high
+     - The specification's bounds, the same for every buffer, are held once
+       in ``frivet.bounds`` (timing ratio 1, DC error 15 mV, own solver 1 mV,
+       fixture replay 2 mV). The locked rows are read only to map sign-off's
+       row names to figures, and a garbled limits file or a folder without
+       one fails with its path named.
+     - ``test_every_locked_row_has_the_product_bound``,
+       ``test_cell_named_in_no_limits_file``,
+       ``test_garbled_limits_file_fails_with_its_path``,
+       ``test_folder_without_limits_files_fails``, and the run of ``frivet
+       model`` and ``frivet check`` on a renamed copy of drv18 named in the
+       closing note of this work.
+   * - R2
+     - ``compare.py`` took ``record``, ``printed`` and ``clear`` from
+       ``correlation.py``, ``transient.py`` took two of them, and
+       ``correlation.py`` took ``model_files`` from ``compare.py``: a circle
+       of imports, broken only by an import inside a function.
+     - low
+     - The run records, their provenance and ``model_files`` moved to
+       ``frivet.records``, below both. Imports now run one way.
+     - ``test_no_import_circle``, which reads every import of the package,
+       inside functions too, and ``test_circle_is_found``.
+   * - R3
+     - When one process of the corner pool failed, the others ran on to
+       their end, up to a minute of runs whose results were thrown away, and
+       an interrupted build left ngspice processes behind.
+     - medium
+     - The pools of the bench, the DC comparison and the transient
+       comparison are one thread pool (``bench.RunPool``) that records the
+       process id of each ngspice child its runs start. Leaving the pool by
+       an exception kills those of its children that still run, and no other
+       process. A run ended that way says so.
+     - ``test_failed_run_ends_the_other_runs_of_its_pool`` (a deck that
+       fails at once beside one that would run for minutes, no ngspice child
+       of the test left), ``test_pool_leaves_other_processes_alone``.
+   * - R4
+     - The extraction's V-t messages named ``runs/CORNER`` where the V-t
+       files are in ``runs/CORNER/vt``.
+     - low
+     - Each corner's raw results carry the V-t folder, and the V-t messages
+       name it.
+     - ``test_missing_waveform_names_the_corner``.
+   * - R5
+     - Nothing tied a column of the file to the process that made it. A run
+       folder of another corner, copied or left in place, would have filled
+       a column unseen.
+     - medium
+     - Each corner deck echoes the cell, corner, kit section, temperature
+       and rail at its end, and ngspice states the temperature of each
+       analysis in its log. Both are read back from each process's
+       ``run.log`` and must match the corner whose column the results fill.
+     - ``test_run_of_another_corner_is_refused``,
+       ``test_run_at_another_temperature_is_refused``.
+   * - R6
+     - A missing file that a deck includes (the kit's library, a file that
+       one of its corner sections includes, or sign-off's header) failed only
+       inside ngspice, after other corners had run.
+     - medium
+     - Before any run the kit's library is read for each corner's section,
+       and every file it includes is followed to the last level. Sign-off's
+       header is followed the same way, and the netlist with its includes is
+       read before a comparison runs. A missing file is named with the file
+       and line that include it.
+     - ``test_missing_file_of_a_section_is_named``,
+       ``test_files_are_followed_down_and_into_lib_sections``,
+       ``test_model_with_a_missing_kit_file_fails_before_any_run``,
+       ``test_compare_with_a_missing_netlist_fails_before_any_run``,
+       ``test_rail_disagreeing_with_voltage_range_fails``.
+   * - R7
+     - An unseen buffer whose pull-up is two pfets in series had an ff I-V
+       deck of 76.6 s against 15 to 19 s for the others, because ngspice fell
+       back to gmin stepping at all 1344 of its operating points. The
+       fallbacks were seen only as a slow build.
+     - high
+     - Under ``ngbehavior=hsa`` ngspice 45 solves every DC sweep point from
+       the junction initial values, never from the last point, so each point
+       is a cold start. The corner deck now unsets the behaviour around its
+       ``dc`` command (section 8.1). The output-stack nodesets now come from
+       the netlist pass's operating point, and every process's stepping
+       starts are counted from its log, written into ``runs/times.json`` and
+       ``report.md`` and named on the terminal when not zero.
+     - ``test_sweep_of_series_pfets_converges_from_point_to_point``,
+       ``test_sweep_runs_with_the_behaviour_unset``,
+       ``test_stepping_starts_are_counted``,
+       ``test_stepping_count_of_a_bad_log_fails``,
+       ``test_stepping_starts_of_each_process``,
+       ``test_stack_gates_reach_the_enable_devices``,
+       ``test_gate_levels_follow_the_state_vectors``.
+
+8.1 Sweeps from point to point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two review variants hold series pfets. ``series_pullup`` is drv18 with its
+pull-up drawn as two series pfets of twice the width, with net ``n6`` between
+them, and ``stacked_output`` holds its enable devices in series with the data
+devices. The ff corner deck of each was run with the counts read from its
+``run.log``. The first column is the bench at commit f381de5, the second the
+present nodesets with the sweep still under hsa, and the third the present
+bench. The I-V sweep alone is counted unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck at ff
+     - f381de5
+     - Nodesets only
+     - Present
+   * - ``series_pullup``, three copies
+     - 4 (15.6 s)
+     - 4 (14.8 s)
+     - 0 (8.3 s)
+   * - ``series_pullup``, drive-low copy alone
+     - 0
+     - 0
+     - 0
+   * - ``stacked_output``, three copies
+     - 1333
+     - 196 (19.0 s)
+     - 0 (9.7 s)
+   * - ``stacked_output``, three copies, whole deck
+     - 1344 (42 s)
+     - not run
+     - 3, in the operating points of the admittance and charge runs
+   * - ``stacked_output``, drive-low copy alone
+     - 1333
+     - 0
+     - 0
+   * - drv18, three copies, whole deck
+     - 0
+     - not run
+     - 0
+
+The node between the two off pfets is not the cause. The drive-low copy of
+``series_pullup`` alone converged at every point before the fix. Under hsa,
+``.option noopiter`` made the variant fall back at all 1333 points, a larger
+``itl1`` lowered the count (150 gave 2, 200 gave 0) and ``itl2`` did not
+change it, which is how a cold operating point at every sweep point behaves.
+With the behaviour unset the same sweep took 3.2 Newton iterations a point
+against 25. Leaving hsa out of the init file altogether is no remedy, because
+hsa also selects the kit's device bins, and the currents then moved by up to
+3.6 mA. The deck therefore unsets the behaviour for the sweep only. ngspice
+reads the behaviour only when it reads a file, so the deck sources a
+one-line script after each change, and the circuit stays as parsed under hsa.
+
+``stacked_output`` also showed two faults of the nodesets. Its data net ``n1``
+gates both a pull-up and a pull-down, and the kind rule gave it two
+conflicting levels in the 3-stated copy, the last one of which was wrong.
+Its enable net ``n3`` gates a stacked device away from the pad and had no
+nodeset. The nodesets now cover every gate on the channel paths from the pad
+to the rails, at the level that the netlist pass's operating point gave it.
+
+Against the swept currents before the fix, every point moved by at most
+reltol times the current plus abstol. The largest moves were 0.97 uA at ss
+(8.8e-6 of the largest current) in drv18 and 0.67 uA at ff in
+``series_pullup``. drv18's written file keeps every row, its V-t tables,
+C_comp and [Ramp] unchanged, and its I-V values moved by at most 0.5 uA (five
+counts of the file's last digit at 1e-7 A).
+
+The V-t deck at ff still falls back at its one initial operating point in
+drv18 and ``series_pullup``, and ``stacked_output`` at its three operating
+points of the admittance and charge runs. Each is one cold start, which
+costs well under a second, and each is counted in the report.

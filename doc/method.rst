@@ -103,6 +103,10 @@ pass, naming the vector and the pad. An input whose net reaches no device is
 a don't-care and is tied low, and an input given with ``--hold PORT=LEVEL``
 is tied to that level. Neither is combined.
 
+The same operating point gives the voltage of every gate of the output stack
+in every combination. Those of the three chosen vectors, as shares of the
+rail, set the bench's nodesets (section 3).
+
 2.3 Decision
 ~~~~~~~~~~~~
 
@@ -205,26 +209,48 @@ Two decks per corner are written from ``decks/corner.spice`` (I-V sweeps,
 admittance and charge check) and ``decks/vt.spice`` (the four V-t runs), and
 each is run by one batch ngspice process in its own folder
 (``runs/CORNER/`` and ``runs/CORNER/vt/``) with one thread. The six processes
-run in a process pool of as many workers as there are cores, the sweeps first
-and the coldest corner first. Each process took 13 to 19 s on 2 cores at
-commit 70dee8c (section 8.5), so the order costs little either way. Before any run, the process of every corner is looked up among the
-sections of the kit's library, and a corner whose section is missing is
-refused with the sections listed. Models are loaded with
+run in a pool of as many workers as there are cores, the sweeps first and the
+coldest corner first. Each process took 13 to 19 s on 2 cores at commit
+70dee8c (section 8.5), so the order costs little either way. When one process
+fails, the pool kills the ngspice processes that its other runs started and
+that still run, and no other process.
+
+Before any run, the process of every corner is looked up among the sections
+of the kit's library, and a corner whose section is missing is refused with
+the sections listed. Every file that the section includes is then followed
+to the last level, and a missing one is refused with the file and line that
+include it. Models are loaded with
 ``.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice CORNER``, and
 every run uses the kit's recommended ngspice behaviour (``ngbehavior=hsa``,
 ``ng_nomodcheck``). Under signoff, ngspice keeps the init file that signoff
 gives it, which sets the same behaviour.
 
 The corner deck places three copies of the buffer, held in the drive-low,
-drive-high and 3-stated vectors. Under ``ngbehavior=hsa`` every DC sweep point
-starts from the junction initial values, and at ff and -40 C that cold start
-of drv18 driving high cycles between two solutions on the pull-up gate, so
-ngspice fell back to gmin stepping at every point. Each copy, in both decks,
-therefore carries a ``.nodeset`` on the gate of each driven output transistor
-at its level in the copy's state (0 V on the pull-up gate driving high, the
-rail otherwise, and the rail on the pull-down gate driving low, 0 V
-otherwise). ngspice releases a nodeset before its last iterations, so the
-solution is the one found without it (design review, section 7.1). One swept source drives the three pads through unit
+drive-high and 3-stated vectors. Under ``ngbehavior=hsa`` ngspice solves
+every DC sweep point from the junction initial values, and a point whose cold
+start fails falls back to gmin stepping. The sweep therefore runs with the
+behaviour unset, so that each point starts from the solution of the last. The
+circuit stays as parsed under hsa, and the swept currents moved by at most
+reltol times the current plus abstol (design review, section 8.1). Each copy,
+in both decks, also carries a ``.nodeset`` on every gate of its output stack
+(the transistors on channel paths from the pad to the rails, stacked enable
+devices included) at the share of the rail that the netlist pass's operating
+point gave that gate in the copy's state. With a given pin map the pass does
+not run, and the gates of the transistors on the pad are set by kind (0 V on
+the pull-up gate driving high, the rail otherwise, the rail on the pull-down
+gate driving low, 0 V otherwise). ngspice releases a nodeset before its last
+iterations, so the solution is the one found without it (design review,
+sections 7.1 and 8.1).
+
+Each process's ``run.log`` is read back after the runs. The deck echoes the
+cell, corner, kit section, temperature and rail, and ngspice states the
+temperature of each analysis, and both must match the corner whose column the
+results fill. The operating points at which ngspice fell back to gmin or
+source stepping are counted from the log, written into ``runs/times.json``
+and ``report.md``, and named on the terminal when not zero. A log that cannot
+be read or is cut short fails the build.
+
+One swept source drives the three pads through unit
 voltage-controlled sources, so one DC sweep gives all three states. The deck
 holds the analyses below.
 

@@ -392,7 +392,16 @@ def test_output_gate_on_a_port_gets_no_nodeset(tmp_path):
                        "X2 2 1 3 3 sky130_fd_pr__nfet_01v8 w=4 l=0.15\n"
                        ".ends bare\n")
     assert discover.output_gates(netlists.read(netlist), BUFFER) == {"pfet": [], "nfet": []}
-    assert bench.nodesets({"pfet": [], "nfet": []}, "drive_high", 1.8, "high") == []
+    levels = discover.kind_levels(netlists.read(netlist), BUFFER)
+    assert bench.nodesets(levels, "drive_high", 1.8, "high") == []
+
+
+KIND_LEVELS = {"drive_high": {"n1": 0.0, "n2": 0.0}, "drive_low": {"n1": 1.0, "n2": 1.0},
+               "high_z": {"n1": 1.0, "n2": 0.0}}
+
+
+def test_kind_levels_of_drv18():
+    assert discover.kind_levels(netlists.read(CASES / "drv18.spice"), BUFFER) == KIND_LEVELS
 
 
 @pytest.mark.parametrize("state, line", [
@@ -401,17 +410,73 @@ def test_output_gate_on_a_port_gets_no_nodeset(tmp_path):
     ("high_z",     ".nodeset v(xhiz.n1)=1.62 v(xhiz.n2)=0"),
 ])
 def test_nodesets_hold_the_output_gates_at_their_levels(state, line):
-    gates = {"pfet": ["n1"], "nfet": ["n2"]}
     table = corners.load()
-    deck = bench.corner_deck(BUFFER, CASES / "drv18.spice", table[1], table, gates)
+    deck = bench.corner_deck(BUFFER, CASES / "drv18.spice", table[1], table, KIND_LEVELS)
     assert line in deck.splitlines()
     assert deck.count(".nodeset") == 3
     assert ".nodeset" not in bench.corner_deck(BUFFER, CASES / "drv18.spice", table[1], table)
 
 
+def test_gate_shared_by_both_output_devices_gets_no_kind_level():
+    # stacked_output: n1 gates the data pfet and the data nfet
+    review = CASES / "discovery" / "review"
+    levels = discover.kind_levels(netlists.read(review / "stacked_output.spice"),
+                                  pinmap.load(review / "stacked_output.pinmap.json"))
+    assert levels == {"drive_low": {}, "drive_high": {}, "high_z": {}}
+
+
+def test_stack_gates_reach_the_enable_devices():
+    review = CASES / "discovery" / "review"
+    found = discover.structure(netlists.read(review / "stacked_output.spice"))
+    assert discover.stack_gates(found) == ["n1", "n3"]
+    found = discover.structure(netlists.read(CASES / "drv18.spice"))
+    assert discover.stack_gates(found) == ["n1", "n2"]
+
+
+def test_gate_levels_follow_the_state_vectors():
+    # Unequal voltages in every copy, so a swapped vector or rail shows
+    buffer = pinmap.load(CASES / "drv18.pinmap.json")
+    free = [buffer.pins["OE"], buffer.pins["A"]]
+    gates = {(0, 0): {"n1": 1.8, "n2": 0.01}, (0, 1): {"n1": 1.79, "n2": 0.02},
+             (1, 0): {"n1": 1.7, "n2": 1.6}, (1, 1): {"n1": 0.1, "n2": 0.03}}
+    table = discover.Table(free=free, fixed={}, rail=2.0, currents={}, states={}, gates=gates)
+    levels = discover.gate_levels(table, buffer)
+    assert levels["drive_high"] == {"n1": 0.05, "n2": 0.015}
+    assert levels["drive_low"] == {"n1": 0.85, "n2": 0.8}
+    assert levels["high_z"] == {"n1": 0.9, "n2": 0.005}
+
+
+def test_sweep_runs_with_the_behaviour_unset():
+    table = corners.load()
+    deck = bench.corner_deck(BUFFER, CASES / "drv18.spice", table[2], table)
+    lines = [line.strip() for line in deck.splitlines()]
+    sweep = next(k for k, line in enumerate(lines) if line.startswith("dc Vsweep"))
+    assert lines[sweep - 3:sweep] == ["set frivet_behaviour = $ngbehavior", "unset ngbehavior",
+                                      f"source {bench.HSA_SCRIPT}"]
+    assert lines[sweep + 1:sweep + 3] == ["set ngbehavior = $frivet_behaviour",
+                                          f"source {bench.HSA_SCRIPT}"]
+
+
+@pytest.mark.ngspice
+def test_sweep_of_series_pfets_converges_from_point_to_point(tmp_path):
+    # Under hsa every point of this ff sweep started cold, and four fell back
+    # to gmin stepping (design review, section 8.1)
+    require_ngspice()
+    review = CASES / "discovery" / "review"
+    buffer = pinmap.load(review / "series_pullup.pinmap.json")
+    netlist = review / "series_pullup.spice"
+    table = corners.load()
+    gates = discover.kind_levels(netlists.read(netlist), buffer)
+    bench.run_sweeps(buffer, netlist, table[2], table, tmp_path, gates)
+    assert bench.stepping_starts(tmp_path / "run.log", bench.DONE_MARK) == {"gmin": 0,
+                                                                             "source": 0}
+    log = (tmp_path / "run.log").read_text()
+    assert "Compatibility modes selected: hs a" in log
+
+
 def test_vt_copies_hold_the_gates_of_their_state_before_the_edge():
-    gates = {"pfet": ["n1"], "nfet": ["n2"]}
-    deck = bench.vt_deck(BUFFER, CASES / "drv18.spice", corners.load()[0], FIXTURES, gates)
+    deck = bench.vt_deck(BUFFER, CASES / "drv18.spice", corners.load()[0], FIXTURES,
+                         KIND_LEVELS)
     assert ".nodeset v(xrising_fixture_gnd_50.n1)=1.8 v(xrising_fixture_gnd_50.n2)=1.8" in deck
     assert ".nodeset v(xfalling_fixture_vcc_50.n1)=0 v(xfalling_fixture_vcc_50.n2)=0" in deck
 

@@ -28,6 +28,7 @@ BIAS_MATCH    = 1e-6
 DONE_MARK     = "frivet corner deck done"
 VT_DONE_MARK  = "frivet V-t deck done"
 VT_FOLDER     = "vt"
+HSA_SCRIPT    = "behaviour.scr"
 
 # Input edge of every switching run: a linear ramp of the data input. Crossing
 # times count from its 50 % crossing (EDGE_ZERO), and V-t tables from its start
@@ -226,10 +227,11 @@ class RunPool:
         return {key: future.result() for key, future in futures.items()}
 
 
-def run_ngspice(folder, deck_text, outputs, done_mark=None, deck_name="deck.spice"):
+def run_ngspice(folder, deck_text, outputs, done_mark=None, deck_name="deck.spice", files=None):
     """Run one batch ngspice process in its folder and check what it left.
 
-    Raises FrivetError naming the folder on a non-zero exit, an error line, a
+    files maps the name of a further file the deck reads to its text. Raises
+    FrivetError naming the folder on a non-zero exit, an error line, a
     missing output file or a missing end mark. Under signoff, ngspice keeps
     the init file that signoff gives it.
     """
@@ -238,6 +240,8 @@ def run_ngspice(folder, deck_text, outputs, done_mark=None, deck_name="deck.spic
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
     (folder / deck_name).write_text(deck_text)
+    for name, text in (files or {}).items():
+        (folder / name).write_text(text)
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     if "SIGNOFF_DIR" not in environment:
@@ -437,19 +441,17 @@ def instance_lines(pinmap, state, rail, gates=None):
 
 
 def nodesets(gates, state, rail, name):
-    """Initial guesses of the output gates of one copy at their levels in a state.
+    """Initial guesses of the output-stack gates of one copy at their levels in a
+    state, gates holding the share of the rail on each net by state.
 
     At ff and -40 C a cold operating point of drv18 driving high cycles
-    between two solutions on the pull-up gate, and ngspice falls back to gmin
-    stepping at every sweep point. A nodeset is released before the last
-    iterations, so the solution is the one found without it.
+    between two solutions on the pull-up gate, and a stacked output stage
+    without a guess on its enable gate fell back to gmin stepping at every
+    point. A nodeset is released before the last iterations, so the solution
+    is the one found without it.
     """
-    if not gates:
-        return []
-    levels = {"pfet": 0.0 if state == "drive_high" else rail,
-              "nfet": rail if state == "drive_low" else 0.0}
-    guesses = [f"v(x{name}.{net})={levels[kind]:g}" for kind in ("pfet", "nfet")
-               for net in gates.get(kind, [])]
+    levels = (gates or {}).get(state, {})
+    guesses = [f"v(x{name}.{net})={share * rail:.4g}" for net, share in sorted(levels.items())]
     return [f".nodeset {' '.join(guesses)}"] if guesses else []
 
 
@@ -481,7 +483,8 @@ def corner_deck(pinmap, netlist, corner, corners, gates=None):
         CELL=pinmap.cell, CORNER=corner.name, PDK_ROOT=pdk_root(), PROCESS=corner.process,
         NETLIST=Path(netlist).resolve(), TEMP=f"{corner.temp:g}", RAIL=f"{rail:g}",
         OPTIONS=OPTIONS, DUTS=duts, SWEEP_START=f"{start:g}", SWEEP_STOP=f"{stop:g}",
-        SWEEP_STEP=f"{SWEEP_STEP:g}", AC_RUNS=ac_runs, STAMP=stamp(pinmap, corner))
+        SWEEP_STEP=f"{SWEEP_STEP:g}", AC_RUNS=ac_runs, STAMP=stamp(pinmap, corner),
+        BEHAVIOUR_SCRIPT=HSA_SCRIPT)
 
 
 def vt_copies(fixtures):
@@ -611,7 +614,8 @@ def run_sweeps(pinmap, netlist, corner, corners, folder, gates=None):
     """The I-V sweeps, admittance and charge check of one corner, one process."""
     started = time.monotonic()
     deck = corner_deck(pinmap, netlist, corner, corners, gates)
-    run_ngspice(folder, deck, corner_outputs(), done_mark=DONE_MARK, deck_name="corner.spice")
+    run_ngspice(folder, deck, corner_outputs(), done_mark=DONE_MARK, deck_name="corner.spice",
+                files={HSA_SCRIPT: "*ng_script\n"})
     return time.monotonic() - started
 
 
@@ -656,7 +660,7 @@ def corner_jobs(corners):
 def run_corners(pinmap, netlist, corners, fixtures, run_folder, gates=None):
     """Two ngspice processes per corner on a pool of one worker per core.
 
-    gates holds the output gate nets for the nodesets. Returns the raw
+    gates holds the output-stack gate levels for the nodesets. Returns the raw
     results in column order and the wall time of each process by (corner
     name, kind).
     """

@@ -5,7 +5,7 @@
 import itertools
 import re
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
@@ -42,6 +42,7 @@ class Table:
     rail:     float
     currents: dict[tuple, dict[str, float]]
     states:   dict[tuple, dict[str, str]]
+    gates:    dict[tuple, dict[str, float]] = field(default_factory=dict)
 
 
 @dataclass
@@ -49,6 +50,7 @@ class Discovery:
     pinmap:    pinmaps.PinMap
     structure: Structure
     table:     Table
+    gates:     dict = field(default_factory=dict)
 
 
 def classify(current):
@@ -296,13 +298,15 @@ def deck(found, free, fixed, corner):
         copies.append("\n".join([f"* {vector_name(found, free, fixed, levels)}", *lines,
                                  f"X{k} {ports} {found.netlist.subckt}"]))
 
+    gates = stack_gates(found)
+    probes = [f"v(x{k}.{net})" for k in range(len(copies)) for net in gates]
     template = Template((DECKS / "pins.spice").read_text())
     text = template.substitute(
         CELL=found.netlist.subckt, PDK_ROOT=pdk_root(), PROCESS=corner.process,
         NETLIST=Path(found.netlist.path).resolve(), TEMP=f"{corner.temp:g}",
         RAIL=f"{rail:g}", OPTIONS=OPTIONS, COPIES="\n\n".join(copies),
-        VECTORS=" ".join(vectors))
-    return text, vectors
+        VECTORS=" ".join(vectors + probes))
+    return text, vectors + probes
 
 
 def confirm(found, holds, corner, folder):
@@ -326,8 +330,14 @@ def confirm(found, holds, corner, folder):
             currents[levels][pad] = -float(data[0, column])
             states[levels][pad] = classify(currents[levels][pad])
             column += 1
+    gates = {}
+    for levels in itertools.product((0, 1), repeat=len(free)):
+        gates[levels] = {}
+        for net in stack_gates(found):
+            gates[levels][net] = float(data[0, column])
+            column += 1
     table = Table(free=free, fixed=fixed, rail=corner.rail(found.supply_class),
-                  currents=currents, states=states)
+                  currents=currents, states=states, gates=gates)
 
     for levels, row in states.items():
         for pad, state in row.items():
@@ -492,6 +502,60 @@ def decide(found, table, holds):
 
 # ---- Output gates --------------------------------------------------------------
 
+def stack_gates(found):
+    """Gate nets, ports left out, of the driven transistors on the channel paths
+    from each pad to the rails, stacked devices included."""
+    netlist = found.netlist
+    ports = {name.lower() for name in netlist.ports}
+    rails = {found.supply.lower(), found.ground.lower()}
+    gates = set()
+    for pad in found.pads:
+        start = behind(netlist, pad, found.supply, found.ground)
+        seen, frontier = set(start), list(start)
+        while frontier:
+            for item, terminal in netlist.terminals(frontier.pop()):
+                if (item.kind not in ("pfet", "nfet") or terminal not in netlists.DIFFUSION
+                        or state(item, found.supply, found.ground) != "driven"):
+                    continue
+                if item.nets["g"] not in ports:
+                    gates.add(item.nets["g"])
+                other = item.nets["s" if terminal == "d" else "d"]
+                if other not in seen and other not in rails and other not in ports:
+                    seen.add(other)
+                    frontier.append(other)
+    return sorted(gates)
+
+
+def gate_levels(table, pinmap):
+    """Share of the rail on each output-stack gate in each state of the pin map,
+    from the netlist pass's operating point, for the bench's nodesets."""
+    levels = {}
+    for state_name in ("drive_low", "drive_high", "high_z"):
+        by_port = {pinmap.pins[pin]: level for pin, level in pinmap.levels(state_name).items()}
+        key = tuple(by_port[port] for port in table.free)
+        levels[state_name] = {net: round(voltage / table.rail, 3)
+                              for net, voltage in table.gates.get(key, {}).items()}
+    return levels
+
+
+def kind_levels(netlist, pinmap):
+    """Share of the rail on each output gate in each state, by device kind.
+
+    Used when the pin map is given and the pass has not run. A net that gates
+    both a pull-up and a pull-down has no one level in the 3-stated copy and
+    is left out.
+    """
+    gates = output_gates(netlist, pinmap)
+    shared = set(gates["pfet"]) & set(gates["nfet"])
+    levels = {}
+    for state_name in ("drive_low", "drive_high", "high_z"):
+        share = {"pfet": 0.0 if state_name == "drive_high" else 1.0,
+                 "nfet": 1.0 if state_name == "drive_low" else 0.0}
+        levels[state_name] = {net: share[kind] for kind in ("pfet", "nfet")
+                              for net in gates[kind] if net not in shared}
+    return levels
+
+
 def output_gates(netlist, pinmap):
     """Gate nets of the driven output transistors of a single pad, by kind.
 
@@ -524,9 +588,10 @@ def find(netlist_path, corners, folder, holds=None):
     given = check_holds(found, holds)
     table = confirm(found, given, typical(corners), folder)
     pinmap = decide(found, table, given)
+    gates = gate_levels(table, pinmap)
     progress(f"pins    {netlist.subckt} found in {time.monotonic() - started:5.1f} s  "
              f"{folder}")
     for name in pinmap.dont_care:
         progress(f"warning: input {name} (port {pinmap.pins[name]}) reaches no device and "
                  "is held low in every run")
-    return Discovery(pinmap=pinmap, structure=found, table=table)
+    return Discovery(pinmap=pinmap, structure=found, table=table, gates=gates)

@@ -266,7 +266,7 @@ def build(netlist, pinmap_path, out, corners, command, revision, loads_path=None
 
     passed = time.monotonic() - started
     graph = found.structure.netlist if pinmap_path is None else netlists.read(netlist)
-    gates = discover.output_gates(graph, pinmap)
+    gates = found.gates if pinmap_path is None else discover.kind_levels(graph, pinmap)
     raws, seconds = bench.run_corners(pinmap, netlist, corners, fixtures, out / "runs", gates)
     corners_done = time.monotonic() - started
     stepping = stepping_starts(out / "runs", corners, with_pass=pinmap_path is None)

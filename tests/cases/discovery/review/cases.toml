@@ -44,6 +44,12 @@ description = "3-state by enable transistors stacked under the data transistors"
 pinmap      = "stacked_output.pinmap.json"
 
 [[case]]
+name        = "series_pullup"
+netlist     = "series_pullup.spice"
+description = "drv18 with its pull-up drawn as two series pfets, n6 between them"
+pinmap      = "series_pullup.pinmap.json"
+
+[[case]]
 name        = "clocked_inverter"
 netlist     = "clocked_inverter.spice"
 description = "six-transistor 3-state inverter"
