@@ -914,6 +914,20 @@ allow as the pass, half of the six corner processes and the extraction.
      - Budget
    * - ``frivet model tests/cases/drv18.spice``, process wall time, three runs
        of ``bench/model_time.py``
+     - 59.5 s, 60.1 s, 55.5 s, the pass taking 9.6 to 12.1 s and the
+       extraction 4.1 to 5.7 s
+     - aa4bebe
+     - 60 s
+   * - the critical path of the same runs, and the ratio of the wall time to it
+     - 41.9 s, 41.4 s, 40.1 s, ratios 1.421, 1.450, 1.385
+     - aa4bebe
+     - at most 1.3 times
+   * - one corner process of the same runs, each on a core of its own
+     - 8.9 s to 10.5 s (sweeps), 13.0 s to 15.9 s (V-t)
+     - aa4bebe
+     -
+   * - ``frivet model tests/cases/drv18.spice``, process wall time, three runs
+       of ``bench/model_time.py``
      - 71.9 s, 68.3 s, 72.1 s, the pass taking 10.3 to 10.9 s and the
        extraction 5.5 to 5.6 s
      - 70dee8c
@@ -944,14 +958,18 @@ allow as the pass, half of the six corner processes and the extraction.
      - 70dee8c
      - 45 min
 
-``frivet model`` misses its budget, and the miss stands on the pending list.
-Each of its seven processes loads the kit's models once, in 8 to 10 s on this
-machine, which is most of each process. The pass cannot overlap the corners,
-whose decks need its pin map, and the extraction follows them. With three
-corners of nearly equal work on two cores the wall time is at least the pass,
-one and a half corners and the extraction (about 67 s for the figures above),
-1.33 times the critical path, so the aim of 1.3 is out of reach with this
-split. The earlier measurements, on the first machine, are listed below.
+Since commit aa4bebe the sweeps run from point to point (section 3), and a
+sweep process takes about 10 s, of which the kit's models take most.
+``frivet model`` now meets its budget in two of three runs and misses the aim
+of 1.3 times the critical path, and the miss stands on the pending list. The
+V-t processes now outlast the sweeps, so two cores cannot pair the six corner
+processes evenly. Each of the seven processes loads the kit's models once, in
+8 to 10 s on this machine, which is most of each process. The pass cannot
+overlap the corners, whose decks need its pin map, and the extraction follows
+them. At commit 70dee8c, with three corners of nearly equal work on two
+cores, the wall time was at least the pass, one and a half corners and the
+extraction (about 67 s), 1.33 times the critical path. The earlier
+measurements, on the first machine, are listed below.
 
 .. list-table::
    :header-rows: 1

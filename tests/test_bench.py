@@ -138,7 +138,9 @@ def test_deck_places_three_copies():
     table = corners.load()
     deck = bench.corner_deck(buffer, CASES / "drv18.spice", table[1], table)
     assert ".lib " in deck and "sky130.lib.spice\" ss" in deck
-    assert "\nsource " not in deck and "tran 1e-12" not in deck
+    # the V-t circuit is a deck of its own, and only the behaviour script is sourced
+    sourced = [line for line in deck.splitlines() if line.startswith("source ")]
+    assert sourced == [f"source {bench.HSA_SCRIPT}"] * 2 and "tran 1e-12" not in deck
     assert "Vrail    rail  0  1.62" in deck
     assert deck.count(f" {buffer.subckt}\n") == 3
     assert "dc Vsweep -2.34 4.32 0.005" in deck
