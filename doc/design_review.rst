@@ -868,7 +868,14 @@ reltol times the current plus abstol. The largest moves were 0.97 uA at ss
 C_comp and [Ramp] unchanged, and its I-V values moved by at most 0.5 uA (five
 counts of the file's last digit at 1e-7 A).
 
-The V-t deck at ff still falls back at its one initial operating point in
-drv18 and ``series_pullup``, and ``stacked_output`` at its three operating
-points of the admittance and charge runs. Each is one cold start, which
-costs well under a second, and each is counted in the report.
+The V-t deck at ff still fell back at its one initial operating point, in
+drv18 and in ``series_pullup``. Run copy by copy, only drv18's rising edge
+into ``fixture_gnd_50`` did, which starts driving low, and neither nodesets on
+all five internal nets, nor ``itl1=300``, nor the behaviour unset removed it. A
+nodeset on that copy's pad at 0 V did. A V-t copy whose first state drives
+the pad to its fixture's own voltage now carries a nodeset on the pad at that
+voltage. With it every process of drv18's build started no gmin or source
+stepping, and the written file came out unchanged
+(``test_vt_runs_at_ff_start_without_stepping``). ``stacked_output`` still
+falls back at three operating points of its admittance and charge runs, each
+a cold start that costs well under a second and is counted in the report.

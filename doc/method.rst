@@ -238,9 +238,11 @@ devices included) at the share of the rail that the netlist pass's operating
 point gave that gate in the copy's state. With a given pin map the pass does
 not run, and the gates of the transistors on the pad are set by kind (0 V on
 the pull-up gate driving high, the rail otherwise, the rail on the pull-down
-gate driving low, 0 V otherwise). ngspice releases a nodeset before its last
-iterations, so the solution is the one found without it (design review,
-sections 7.1 and 8.1).
+gate driving low, 0 V otherwise). A V-t copy whose first state drives the pad
+to its fixture's own voltage (driving low into ``fixture_gnd_50``, driving
+high into ``fixture_vcc_50``) also carries a nodeset on the pad at that
+voltage. ngspice releases a nodeset before its last iterations, so the
+solution is the one found without it (design review, sections 7.1 and 8.1).
 
 Each process's ``run.log`` is read back after the runs. The deck echoes the
 cell, corner, kit section, temperature and rail, and ngspice states the

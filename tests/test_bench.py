@@ -476,6 +476,23 @@ def test_sweep_of_series_pfets_converges_from_point_to_point(tmp_path):
     assert "Compatibility modes selected: hs a" in log
 
 
+def test_vt_pad_guess_only_where_the_state_drives_to_the_fixture():
+    deck = bench.vt_deck(BUFFER, CASES / "drv18.spice", corners.load()[0], FIXTURES)
+    guesses = [line for line in deck.splitlines() if line.startswith(".nodeset v(pad")]
+    assert guesses == [".nodeset v(pad_rising_fixture_gnd_50)=0",
+                       ".nodeset v(pad_falling_fixture_vcc_50)=1.8"]
+
+
+@pytest.mark.ngspice
+def test_vt_runs_at_ff_start_without_stepping(tmp_path):
+    require_ngspice()
+    table = corners.load()
+    levels = discover.kind_levels(netlists.read(CASES / "drv18.spice"), BUFFER)
+    bench.run_switching(BUFFER, CASES / "drv18.spice", table[2], FIXTURES, tmp_path, levels)
+    assert bench.stepping_starts(tmp_path / "run.log", bench.VT_DONE_MARK) == {"gmin": 0,
+                                                                                "source": 0}
+
+
 def test_vt_copies_hold_the_gates_of_their_state_before_the_edge():
     deck = bench.vt_deck(BUFFER, CASES / "drv18.spice", corners.load()[0], FIXTURES,
                          KIND_LEVELS)

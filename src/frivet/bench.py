@@ -499,6 +499,20 @@ def vt_vectors(pinmap, fixtures):
             for vector in (f"v({input_net(pinmap, name)})", f"v({pad})")]
 
 
+def pad_nodeset(fixture, state, rail, pad):
+    """Initial guess of a V-t copy's pad where its first state drives the pad
+    to the fixture's own voltage, the level it settles at.
+
+    At ff and -40 C the cold operating point of drv18 driving low into
+    fixture_gnd_50 fell back to gmin stepping without it.
+    """
+    _, share, volts = fixture.fixture_terms()
+    level = share * rail + volts
+    if (state, level) in (("drive_low", 0.0), ("drive_high", rail)):
+        return [f".nodeset v({pad})={level:g}"]
+    return []
+
+
 def vt_deck(pinmap, netlist, corner, fixtures, gates=None):
     """The four V-t runs of one corner, a deck of its own."""
     rail = corner.rail(pinmap.supply_class)
@@ -509,6 +523,7 @@ def vt_deck(pinmap, netlist, corner, fixtures, gates=None):
         copies.append("\n".join([f"* {edge} edge into {fixture.name}",
                                  *switching_lines(pinmap, before, after, rail, name, pad),
                                  *nodesets(gates, before, rail, name),
+                                 *pad_nodeset(fixture, before, rail, pad),
                                  *fixture.spice(name, pad, rail)]))
 
     template = Template((DECKS / "vt.spice").read_text())
