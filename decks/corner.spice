@@ -29,13 +29,18 @@ option numdgt=9
 * initial values, and a cold start that fails falls back to gmin stepping at
 * that point. The sweep therefore runs with the behaviour unset, so each point
 * starts from the last. ngspice reads the behaviour only when it reads a file,
-* hence the one-line script. The circuit stays as parsed under hsa.
-set frivet_behaviour = $$ngbehavior
-unset ngbehavior
-source ${BEHAVIOUR_SCRIPT}
+* hence the one-line script. The circuit stays as parsed under hsa. An init
+* file that sets no behaviour leaves both steps out.
+if $$?ngbehavior
+  set frivet_behaviour = $$ngbehavior
+  unset ngbehavior
+  source ${BEHAVIOUR_SCRIPT}
+end
 dc Vsweep ${SWEEP_START} ${SWEEP_STOP} ${SWEEP_STEP}
-set ngbehavior = $$frivet_behaviour
-source ${BEHAVIOUR_SCRIPT}
+if $$?frivet_behaviour
+  set ngbehavior = $$frivet_behaviour
+  source ${BEHAVIOUR_SCRIPT}
+end
 wrdata iv.txt i(vm_low) i(vm_high) i(vm_hiz)
 
 * ---- Admittance ---------------------------------------------------------------

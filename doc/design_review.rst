@@ -799,6 +799,85 @@ the test or run that covers each.
        ``test_stack_gates_reach_the_enable_devices``,
        ``test_gate_levels_follow_the_state_vectors``.
 
+A fresh reviewer then hunted faults in these changes with the issue, the plan
+and the code, and ran each case below. The fixes followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or the reason for none
+     - Test or run that covers it
+   * - R8
+     - drv18 with its output gates renamed ``n1[0]`` and ``n2<1>``, as layout
+       extraction names nets, built at f381de5 and failed in the netlist
+       pass once the pass probed the gates (``bad v() syntax``, and ``<``
+       read as a redirection).
+     - high
+     - Each gate probe of the pass's ``wrdata`` is quoted, and the header
+       check reads a quoted name.
+     - ``test_bus_named_gates_are_probed_and_guessed`` (pass, nodesets and
+       the ff sweep), ``test_variant[review-bus_named_nets]``.
+   * - R9
+     - SIGTERM to ``frivet model`` during the corner runs left three ngspice
+       processes running under pid 1. Time-outs of CI and of sign-off send
+       SIGTERM.
+     - medium
+     - The command line turns SIGTERM into an exit, so the pool kills its
+       children, and an ngspice run outside a pool kills its process on any
+       exception.
+     - ``test_terminated_build_leaves_no_ngspice[pins]`` and ``[tt]``.
+   * - R10
+     - The include check followed only the corner's section, but ngspice
+       opens the files of every section of a library, so a kit missing a
+       file of an unused section passed the check and failed in the first
+       run. A missing file behind a ``$`` or ``;`` comment, on a ``+``
+       continuation or in a quoted section name also passed, and a quoted
+       path with a space was refused.
+     - medium
+     - Every include card of every file reached is followed, with comments,
+       continuations, quoted names and quoted sections read as ngspice reads
+       them.
+     - ``test_every_section_is_followed_down``,
+       ``test_include_cards_are_read_as_ngspice_reads_them``, and the
+       reviewer's eight small kits, on each of which the check now agrees
+       with ngspice.
+   * - R11
+     - Under an init file that sets no ``ngbehavior`` (sign-off with another
+       ``[spice] init``) the corner deck's ``set frivet_behaviour =
+       $ngbehavior`` printed an error, and every corner deck was refused.
+     - medium
+     - Both halves of the behaviour change are guarded with ``if
+       $?ngbehavior``.
+     - ``test_behaviour_block_under_any_init_file``, with and without hsa.
+   * - R12
+     - A corner at 27.1234567 C was written to the deck as ``.temp
+       27.1235``, and the temperature check then refused the right corner.
+     - low
+     - Temperatures, rails and input levels of the bench's decks are written
+       to 12 significant digits.
+     - ``test_temperature_of_many_digits_is_the_corner_s``.
+   * - R13
+     - The series-pfet variant asked for does not show the symptom the issue
+       reports. Its drive-low copy alone converged at every point before the
+       repair, and only its three-copy sweep fell back (4 points).
+     - low
+     - The before and after counts are given for ``stacked_output`` too,
+       whose sweep fell back at every point (section 8.1).
+     - the trials of section 8.1.
+
+The same review found these parts holding: the sweep runs without hsa and
+hsa is back for the later analyses (1333, 3 and 1333 starts on the three
+sweeps of a probe deck), drv18's I-V tables within reltol times the current
+plus abstol of those at f381de5, the stepping counts and their refusals, one
+stamp and a temperature line for every analysis, the pool with a failing, a
+running and a queued run, the order of the pass's copies and probes, the
+bounds against every locked row, a renamed buffer through ``frivet model``
+and ``frivet check``, and the import graph.
+
 8.1 Sweeps from point to point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

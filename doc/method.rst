@@ -217,13 +217,16 @@ that still run, and no other process.
 
 Before any run, the process of every corner is looked up among the sections
 of the kit's library, and a corner whose section is missing is refused with
-the sections listed. Every file that the section includes is then followed
-to the last level, and a missing one is refused with the file and line that
-include it. Models are loaded with
+the sections listed. Every file that the library includes is then followed
+to the last level, in every section, as ngspice opens them all, and a
+missing one is refused with the file and line that include it. A SIGTERM to
+Frivet ends its running ngspice processes before it exits. Models are loaded with
 ``.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice CORNER``, and
 every run uses the kit's recommended ngspice behaviour (``ngbehavior=hsa``,
 ``ng_nomodcheck``). Under signoff, ngspice keeps the init file that signoff
-gives it, which sets the same behaviour.
+gives it, which sets the same behaviour. The corner deck's change of
+behaviour around its sweep (below) is skipped under an init file that sets
+none.
 
 The corner deck places three copies of the buffer, held in the drive-low,
 drive-high and 3-stated vectors. Under ``ngbehavior=hsa`` ngspice solves

@@ -3,15 +3,18 @@
 # ------------------------------------------------------------------------------
 
 import os
+import signal
 import subprocess
+import sys
 import time
 from dataclasses import replace
 from pathlib import Path
+from string import Template
 
 import numpy as np
 import pytest
 
-from frivet import FrivetError, bench, corners, discover, extract, ibis, loads, pinmap
+from frivet import DECKS, FrivetError, bench, corners, discover, extract, ibis, loads, pinmap
 from frivet import netlist as netlists
 from conftest import CASES, require_ngspice
 
@@ -139,7 +142,7 @@ def test_deck_places_three_copies():
     deck = bench.corner_deck(buffer, CASES / "drv18.spice", table[1], table)
     assert ".lib " in deck and "sky130.lib.spice\" ss" in deck
     # the V-t circuit is a deck of its own, and only the behaviour script is sourced
-    sourced = [line for line in deck.splitlines() if line.startswith("source ")]
+    sourced = [line.strip() for line in deck.splitlines() if line.strip().startswith("source ")]
     assert sourced == [f"source {bench.HSA_SCRIPT}"] * 2 and "tran 1e-12" not in deck
     assert "Vrail    rail  0  1.62" in deck
     assert deck.count(f" {buffer.subckt}\n") == 3
@@ -188,6 +191,16 @@ def test_run_at_another_temperature_is_refused(tmp_path):
     write_log(tmp_path, bench.DONE_MARK, temperature=100)
     with pytest.raises(FrivetError, match="ran an analysis at 100.000000 C, corner tt is at 25"):
         read(tmp_path)
+
+
+def test_temperature_of_many_digits_is_the_corner_s(tmp_path):
+    # ngspice states 27.123457, the corner holds 27.1234567
+    corner = replace(corners.load()[0], temp=27.1234567)
+    write_log(tmp_path, bench.DONE_MARK, corner=corner)
+    bench.check_made_by(tmp_path, BUFFER, corner, bench.DONE_MARK)
+    write_log(tmp_path, bench.DONE_MARK, corner=corner, temperature=27.123458)
+    with pytest.raises(FrivetError, match="27.123458 C, corner tt is at 27.1234567 C"):
+        bench.check_made_by(tmp_path, BUFFER, corner, bench.DONE_MARK)
 
 
 @pytest.mark.parametrize("starts, counts", [
@@ -252,6 +265,38 @@ def test_failed_run_ends_the_other_runs_of_its_pool(ngspice, tmp_path):
     assert len(pool.killed) == 1 and pool_children() == []
     with pytest.raises(FrivetError, match="another run of its pool failed"):
         futures["long"].result()
+
+
+def ngspice_under(folder):
+    """Process ids of ngspice processes whose working folder lies under folder."""
+    found = []
+    for entry in Path("/proc").glob("[0-9]*"):
+        try:
+            name = (entry / "comm").read_text().strip()
+            where = os.readlink(entry / "cwd")
+        except OSError:
+            continue
+        if name.startswith("ngspice") and where.startswith(str(folder)):
+            found.append(int(entry.name))
+    return found
+
+
+@pytest.mark.parametrize("stage", ["pins", "tt"])
+def test_terminated_build_leaves_no_ngspice(ngspice, tmp_path, stage):
+    # SIGTERM in the netlist pass and in the corner pool
+    out = tmp_path / "model"
+    build = subprocess.Popen([sys.executable, "-m", "frivet", "model",
+                              str(CASES / "drv18.spice"), "--out", str(out)],
+                             stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    started = time.monotonic()
+    while not ngspice_under(out / "runs" / stage) and time.monotonic() - started < 60:
+        time.sleep(0.05)
+    assert ngspice_under(out / "runs" / stage), "no ngspice run started"
+    build.send_signal(signal.SIGTERM)
+    _, said = build.communicate(timeout=60)
+    assert build.returncode == 128 + signal.SIGTERM, said
+    time.sleep(0.2)
+    assert ngspice_under(out) == []
 
 
 def test_pool_leaves_other_processes_alone(ngspice, tmp_path):
@@ -453,10 +498,38 @@ def test_sweep_runs_with_the_behaviour_unset():
     deck = bench.corner_deck(BUFFER, CASES / "drv18.spice", table[2], table)
     lines = [line.strip() for line in deck.splitlines()]
     sweep = next(k for k, line in enumerate(lines) if line.startswith("dc Vsweep"))
-    assert lines[sweep - 3:sweep] == ["set frivet_behaviour = $ngbehavior", "unset ngbehavior",
-                                      f"source {bench.HSA_SCRIPT}"]
-    assert lines[sweep + 1:sweep + 3] == ["set ngbehavior = $frivet_behaviour",
-                                          f"source {bench.HSA_SCRIPT}"]
+    assert lines[sweep - 5:sweep] == ["if $?ngbehavior", "set frivet_behaviour = $ngbehavior",
+                                      "unset ngbehavior", f"source {bench.HSA_SCRIPT}", "end"]
+    assert lines[sweep + 1:sweep + 5] == ["if $?frivet_behaviour",
+                                          "set ngbehavior = $frivet_behaviour",
+                                          f"source {bench.HSA_SCRIPT}", "end"]
+
+
+def behaviour_deck():
+    """The corner deck's sweep block around a resistor, echoing the behaviour after."""
+    text = (DECKS / "corner.spice").read_text()
+    block = text[text.index("if $$?ngbehavior"):text.index("wrdata iv.txt")]
+    block = Template(block).substitute(SWEEP_START="0", SWEEP_STOP="1", SWEEP_STEP="0.5",
+                                       BEHAVIOUR_SCRIPT=bench.HSA_SCRIPT)
+    return ("* behaviour block\nVsweep a 0 0\nR1 a 0 1k\n.control\n" + block
+            + "if $?ngbehavior\necho behaviour after the sweep $ngbehavior\nelse\n"
+            "echo behaviour after the sweep unset\nend\necho block done\n.endc\n.end\n")
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("init, after", [
+    ("set ngbehavior=hsa\nset ng_nomodcheck\n", "behaviour after the sweep hsa"),
+    ("set ng_nomodcheck\n", "behaviour after the sweep unset")])
+def test_behaviour_block_under_any_init_file(tmp_path, monkeypatch, init, after):
+    # Under signoff ngspice keeps the init file it is given, which may set no behaviour
+    require_ngspice()
+    (tmp_path / "init").mkdir()
+    (tmp_path / "init" / ".spiceinit").write_text(init)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "init"))
+    log = bench.run_ngspice(tmp_path / "run", behaviour_deck(), [], "block done",
+                            files={bench.HSA_SCRIPT: "*ng_script\n"})
+    assert after in log.splitlines()
 
 
 @pytest.mark.ngspice
@@ -491,6 +564,20 @@ def test_vt_runs_at_ff_start_without_stepping(tmp_path):
     bench.run_switching(BUFFER, CASES / "drv18.spice", table[2], FIXTURES, tmp_path, levels)
     assert bench.stepping_starts(tmp_path / "run.log", bench.VT_DONE_MARK) == {"gmin": 0,
                                                                                 "source": 0}
+
+
+@pytest.mark.ngspice
+def test_bus_named_gates_are_probed_and_guessed(tmp_path):
+    require_ngspice()
+    netlist = CASES / "discovery" / "review" / "bus_named_nets.spice"
+    table = corners.load()
+    found = discover.find(netlist, table, tmp_path / "pins")
+    assert found.gates["drive_high"] == {"n1[0]": 0.0, "n2<1>": 0.0}
+    assert found.gates["high_z"] == {"n1[0]": 1.0, "n2<1>": 0.0}
+    bench.run_sweeps(found.pinmap, netlist, table[2], table, tmp_path / "ff", found.gates)
+    assert ".nodeset v(xhiz.n1[0])=1.98 v(xhiz.n2<1>)=0" in (tmp_path / "ff" /
+                                                               "corner.spice").read_text()
+    assert bench.stepping_starts(tmp_path / "ff" / "run.log", bench.DONE_MARK)["gmin"] == 0
 
 
 def test_vt_copies_hold_the_gates_of_their_state_before_the_edge():

@@ -37,6 +37,7 @@ def test_sections_of_a_library(tmp_path):
 def test_section_names_ignore_case(tmp_path):
     (tmp_path / "kit.spice").write_text(LIBRARY)
     (tmp_path / "parameters_tt.spice").write_text("* parameters\n")
+    (tmp_path / "other.spice").write_text(".lib ff\n.endl ff\n")
     table = corners.load()
     bench.check_sections(table[:2], tmp_path / "kit.spice")
     with pytest.raises(FrivetError, match="corner ff: process 'ff' is not a section of "
@@ -74,25 +75,48 @@ def test_missing_library_fails(tmp_path):
 
 def test_missing_file_of_a_section_is_named(tmp_path):
     (tmp_path / "kit.spice").write_text(LIBRARY)
+    (tmp_path / "other.spice").write_text(".lib ff\n.endl ff\n")
     table = corners.load()
-    with pytest.raises(FrivetError, match="corner tt: .*kit.spice line 3 includes "
-                                          ".*parameters_tt.spice, which does not exist"):
+    with pytest.raises(FrivetError, match="kit.spice line 3 includes .*parameters_tt.spice, "
+                                          "which does not exist"):
         bench.check_sections(table[:2], tmp_path / "kit.spice")
 
 
-def test_files_are_followed_down_and_into_lib_sections(tmp_path):
+def test_every_section_is_followed_down(tmp_path):
+    # ngspice opens the files of every section, not only the one asked for
     (tmp_path / "kit.spice").write_text(".lib tt\n.include 'a.spice'\n.endl tt\n"
-                                        ".lib ss\n.include missing_ss.spice\n.endl ss\n")
-    (tmp_path / "a.spice").write_text('* level one\n.lib "b.spice" fast\n')
-    (tmp_path / "b.spice").write_text(".lib slow\n.include nowhere.spice\n.endl slow\n"
-                                      ".lib fast\n.include c.spice\n.endl fast\n")
-    (tmp_path / "c.spice").write_text("* level three\n")
-    seen = bench.included_files(tmp_path / "kit.spice", "tt")
-    assert {path.name for path, _ in seen} == {"kit.spice", "a.spice", "b.spice", "c.spice"}
+                                        ".lib ss\n.include b.spice $ slow models\n.endl\n")
+    (tmp_path / "a.spice").write_text('* level one\n.lib "c.spice" "fast"\n')
+    (tmp_path / "b.spice").write_text("* slow\n")
+    (tmp_path / "c.spice").write_text(".lib slow\n.include\n+ nowhere.spice\n.endl slow\n"
+                                      ".lib fast\n.endl fast\n")
+    with pytest.raises(FrivetError, match="c.spice line 2 includes .*nowhere.spice, which does"):
+        bench.included_files(tmp_path / "kit.spice")
 
-    (tmp_path / "c.spice").unlink()
-    with pytest.raises(FrivetError, match="b.spice line 5 includes .*c.spice, which does not"):
-        bench.included_files(tmp_path / "kit.spice", "tt")
+    (tmp_path / "nowhere.spice").write_text("* found\n")
+    seen = bench.included_files(tmp_path / "kit.spice")
+    assert {path.name for path in seen} == {"kit.spice", "a.spice", "b.spice", "c.spice",
+                                            "nowhere.spice"}
+
+
+@pytest.mark.parametrize("card, holds", [
+    (".include missing.spice $ the models", False),
+    (".include 'missing.spice' ; models", False),
+    (".INCLUDE\tmissing.spice", False),
+    ('.include "sub dir/m.spice"', True),
+    ('.include "sub dir/m.spice" $ with a space', True),
+    (".lib tt", True),
+    (".lib tt $ a section, not a file", True),
+])
+def test_include_cards_are_read_as_ngspice_reads_them(tmp_path, card, holds):
+    (tmp_path / "sub dir").mkdir()
+    (tmp_path / "sub dir" / "m.spice").write_text("* models\n")
+    (tmp_path / "kit.spice").write_text(f"* kit\n{card}\n")
+    if holds:
+        bench.included_files(tmp_path / "kit.spice")
+    else:
+        with pytest.raises(FrivetError, match="missing.spice, which does not exist"):
+            bench.included_files(tmp_path / "kit.spice")
 
 
 def test_model_with_a_missing_kit_file_fails_before_any_run(tmp_path, monkeypatch, capsys):
@@ -107,7 +131,8 @@ def test_model_with_a_missing_kit_file_fails_before_any_run(tmp_path, monkeypatc
     status = cli.main(["model", str(CASES / "drv18.spice"), "--out", str(tmp_path / "model")])
     assert status == 1
     said = capsys.readouterr().err
-    assert "corner ss:" in said and "corners/ss.spice, which does not exist" in said
+    assert "sky130.lib.spice line 5 includes" in said
+    assert "corners/ss.spice, which does not exist" in said
     assert not (tmp_path / "model" / "runs").exists()
 
 

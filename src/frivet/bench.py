@@ -82,13 +82,12 @@ def kit_sections(path=None):
 
 
 def check_sections(corners, path=None):
-    """Refuse a corner whose process is not a section of the kit's library, or
-    whose section includes a file that is missing, before any run. ngspice
-    would fail only after the other corners ran."""
+    """Refuse a corner whose process is not a section of the kit's library, and
+    a library that includes a missing file, before any run. ngspice would
+    fail only after the other corners ran."""
     library = Path(path) if path else kit_library()
     sections = kit_sections(library)
     known = {section.lower() for section in sections}
-    seen = set()
     for corner in corners:
         process = corner.process.lower()
         if process not in known:
@@ -98,28 +97,58 @@ def check_sections(corners, path=None):
             raise FrivetError(f"corner {corner.name}: section {corner.process!r} draws "
                               "Monte Carlo or mismatch samples, and the processes of one "
                               "corner would each draw their own")
-        try:
-            included_files(library, corner.process, seen)
-        except FrivetError as error:
-            raise FrivetError(f"corner {corner.name}: {error}") from None
+    included_files(library)
 
 
-INCLUDE_CARD = re.compile(r"^\s*\.(include|inc|lib)\s+[\"']?([^\"'\s]+)[\"']?\s*(\S+)?\s*$",
+INCLUDE_CARD = re.compile(r"""^\s*\.(include|inc|lib)\s+("[^"]*"|'[^']*'|[^\s$;]+)(.*)$""",
                           re.IGNORECASE)
-SECTION_CARD = re.compile(r"^\s*\.(lib|endl)\s+(\S+)\s*$", re.IGNORECASE)
+COMMENT_MARK = re.compile(r"\s[$;]|^[$;]")
 
 
-def included_files(path, section=None, seen=None):
+def logical_lines(text):
+    """Lines of a SPICE file with + continuations joined, and each one's number."""
+    joined = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.lstrip().startswith("+") and joined:
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line.lstrip()[1:])
+        else:
+            joined.append((number, line))
+    return joined
+
+
+def included_files(path, seen=None):
     """Every file that a SPICE file includes, down to the last level.
 
-    With section given, only the cards of that .lib section of the file are
-    followed. A missing or unreadable file raises FrivetError naming it and
-    the card that includes it.
+    ngspice opens every file that a library includes, in every section, and
+    not only the section asked for, so every card is followed. A missing or
+    unreadable file raises FrivetError naming it and the card that includes
+    it.
     """
     path = Path(path)
     seen = set() if seen is None else seen
-    if (path.resolve(), section) in seen:
+    if path.resolve() in seen:
         return seen
+    seen.add(path.resolve())
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise FrivetError(f"cannot read {path}: {error.strerror}") from None
+
+    for number, line in logical_lines(text):
+        card = INCLUDE_CARD.match(line)
+        if not card:
+            continue
+        kind, name, rest = card.groups()
+        rest = COMMENT_MARK.split(rest, maxsplit=1)[0].strip()
+        if kind.lower() == "lib" and not rest:
+            continue
+        name = name.strip("\"'")
+        target = Path(name).expanduser()
+        target = target if target.is_absolute() else path.parent / target
+        if not target.is_file():
+            raise FrivetError(f"{path} line {number} includes {target}, which does not exist")
+        included_files(target, seen)
+    return seen
     seen.add((path.resolve(), section))
     try:
         lines = path.read_text(errors="replace").splitlines()
@@ -260,6 +289,10 @@ def run_ngspice(folder, deck_text, outputs, done_mark=None, deck_name="deck.spic
         pool.started(process)
     try:
         stdout, stderr = process.communicate()
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
     finally:
         if pool is not None:
             pool.ended(process)
@@ -295,7 +328,7 @@ STEPPING_LINE = re.compile(r"\bstarting\b.*\bstepping\b", re.IGNORECASE)
 def stamp(pinmap, corner):
     """Line that a corner's deck echoes, naming what made its results."""
     return (f"frivet run {pinmap.cell} corner {corner.name} section {corner.process} "
-            f"temp {corner.temp:g} rail {corner.rail(pinmap.supply_class):g}")
+            f"temp {corner.temp:.12g} rail {corner.rail(pinmap.supply_class):.12g}")
 
 
 def read_log(path, done_mark):
@@ -329,7 +362,7 @@ def check_made_by(folder, pinmap, corner, done_mark):
     for text in temperatures:
         if abs(float(text) - corner.temp) > 1e-6:
             raise FrivetError(f"{path}: ngspice ran an analysis at {text} C, corner "
-                              f"{corner.name} is at {corner.temp:g} C")
+                              f"{corner.name} is at {corner.temp:.12g} C")
 
 
 def stepping_starts(path, done_mark):
@@ -369,7 +402,7 @@ def read_wrdata(path, columns, names=None):
         raise FrivetError(f"{path}: {len(header)} columns in the header, expected {columns}")
     if names is not None:
         wrong = [(found, wanted) for found, wanted in zip(header[1:], names)
-                 if found.lower() != wanted.lower()]
+                 if found.strip('"').lower() != wanted.lower()]
         if wrong or len(names) != columns - 1:
             found, wanted = wrong[0] if wrong else (len(header) - 1, len(names))
             raise FrivetError(f"{path}: the header holds {found} where {wanted} belongs")
@@ -403,7 +436,7 @@ def buffer_lines(pinmap, state, rail, name, pad, drive=None):
     lines = []
     for pin in pinmap.inputs:
         nets[pin] = f"in_{name}_{pin.lower()}"
-        source = drive.get(pin, f"{rail if levels[pin] else 0.0:g}")
+        source = drive.get(pin, f"{rail if levels[pin] else 0.0:.12g}")
         lines.append(f"Vin_{name}_{pin.lower()} {nets[pin]} 0 {source}")
     ports = " ".join(nets[pin] for pin in port_pins(pinmap))
     lines.append(f"X{name} {ports} {pinmap.subckt}")
@@ -421,8 +454,8 @@ def switching_lines(pinmap, before, after, rail, name, pad):
         raise FrivetError(f"{pinmap.cell}: from {before} to {after} the inputs {changed} "
                           f"change, only the data input {pinmap.data} may")
     start, end = (rail if first[pinmap.data] else 0.0), (rail if last[pinmap.data] else 0.0)
-    ramp = (f"PWL(0 {start:g} {EDGE_START:g} {start:g} "
-            f"{EDGE_START + EDGE_RAMP:g} {end:g})")
+    ramp = (f"PWL(0 {start:.12g} {EDGE_START:g} {start:.12g} "
+            f"{EDGE_START + EDGE_RAMP:g} {end:.12g})")
     return buffer_lines(pinmap, before, rail, name, pad, drive={pinmap.data: ramp})
 
 
@@ -481,7 +514,7 @@ def corner_deck(pinmap, netlist, corner, corners, gates=None):
     template = Template((DECKS / "corner.spice").read_text())
     return template.substitute(
         CELL=pinmap.cell, CORNER=corner.name, PDK_ROOT=pdk_root(), PROCESS=corner.process,
-        NETLIST=Path(netlist).resolve(), TEMP=f"{corner.temp:g}", RAIL=f"{rail:g}",
+        NETLIST=Path(netlist).resolve(), TEMP=f"{corner.temp:.12g}", RAIL=f"{rail:.12g}",
         OPTIONS=OPTIONS, DUTS=duts, SWEEP_START=f"{start:g}", SWEEP_STOP=f"{stop:g}",
         SWEEP_STEP=f"{SWEEP_STEP:g}", AC_RUNS=ac_runs, STAMP=stamp(pinmap, corner),
         BEHAVIOUR_SCRIPT=HSA_SCRIPT)
@@ -529,7 +562,7 @@ def vt_deck(pinmap, netlist, corner, fixtures, gates=None):
     template = Template((DECKS / "vt.spice").read_text())
     return template.substitute(
         CELL=pinmap.cell, CORNER=corner.name, PDK_ROOT=pdk_root(), PROCESS=corner.process,
-        NETLIST=Path(netlist).resolve(), TEMP=f"{corner.temp:g}", RAIL=f"{rail:g}",
+        NETLIST=Path(netlist).resolve(), TEMP=f"{corner.temp:.12g}", RAIL=f"{rail:.12g}",
         OPTIONS=OPTIONS, COPIES="\n\n".join(copies), VT_STEP=f"{VT_STEP:g}",
         VT_STOP=f"{EDGE_ZERO + EDGE_WINDOW:g}",
         VT_VECTORS=" ".join(vt_vectors(pinmap, fixtures)), STAMP=stamp(pinmap, corner))

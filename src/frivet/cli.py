@@ -4,6 +4,7 @@
 
 import argparse
 import os
+import signal
 import subprocess
 import sys
 import time
@@ -241,10 +242,18 @@ def parser():
     return top
 
 
+def terminated(number, frame):
+    """SIGTERM as an exception, so that running ngspice children are ended."""
+    raise SystemExit(128 + number)
+
+
 def main(argv=None):
     args = parser().parse_args(argv)
+    previous = signal.signal(signal.SIGTERM, terminated)
     try:
         return args.run(args)
     except FrivetError as error:
         print(f"frivet: error: {error}", file=sys.stderr)
         return 1
+    finally:
+        signal.signal(signal.SIGTERM, previous)

@@ -72,7 +72,7 @@ def setting(corners, supply_class, corner_name=None, netlist=None, out=None):
             raise FrivetError("outside signoff, give the transistor netlist with --netlist")
         rail = corner.rail(supply_class)
         header = (f'.lib "{pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice" '
-                  f"{corner.process}\n.temp {corner.temp:g}")
+                  f"{corner.process}\n.temp {corner.temp:.12g}")
         netlist = Path(netlist).resolve()
         out = Path(out or f"build/compare/{corner.name}")
     return Setting(corner, rail, header, netlist, out)

@@ -298,14 +298,15 @@ def deck(found, free, fixed, corner):
         copies.append("\n".join([f"* {vector_name(found, free, fixed, levels)}", *lines,
                                  f"X{k} {ports} {found.netlist.subckt}"]))
 
+    # Quoted, as a net named in a bus style (net[1], net<1>) is no plain vector
     gates = stack_gates(found)
     probes = [f"v(x{k}.{net})" for k in range(len(copies)) for net in gates]
     template = Template((DECKS / "pins.spice").read_text())
     text = template.substitute(
         CELL=found.netlist.subckt, PDK_ROOT=pdk_root(), PROCESS=corner.process,
-        NETLIST=Path(found.netlist.path).resolve(), TEMP=f"{corner.temp:g}",
-        RAIL=f"{rail:g}", OPTIONS=OPTIONS, COPIES="\n\n".join(copies),
-        VECTORS=" ".join(vectors + probes))
+        NETLIST=Path(found.netlist.path).resolve(), TEMP=f"{corner.temp:.12g}",
+        RAIL=f"{rail:.12g}", OPTIONS=OPTIONS, COPIES="\n\n".join(copies),
+        VECTORS=" ".join(vectors + [f'"{probe}"' for probe in probes]))
     return text, vectors + probes
 
 

@@ -44,6 +44,12 @@ description = "3-state by enable transistors stacked under the data transistors"
 pinmap      = "stacked_output.pinmap.json"
 
 [[case]]
+name        = "bus_named_nets"
+netlist     = "bus_named_nets.spice"
+description = "drv18 with its output gates named n1[0] and n2<1>"
+pinmap      = "bus_named_nets.pinmap.json"
+
+[[case]]
 name        = "series_pullup"
 netlist     = "series_pullup.spice"
 description = "drv18 with its pull-up drawn as two series pfets, n6 between them"
