@@ -919,6 +919,20 @@ allow as the pass, half of the six corner processes and the extraction.
      - Budget
    * - ``frivet model tests/cases/drv18.spice``, process wall time, three runs
        of ``bench/model_time.py``
+     - 36.6 s, 40.9 s, 42.7 s, the pass taking 5.5 to 6.2 s and the
+       extraction 3.5 to 3.7 s
+     - f8f8c09
+     - 60 s
+   * - the critical path of the same runs, and the ratio of the wall time to it
+     - 25.7 s, 29.8 s, 29.2 s, ratios 1.428, 1.372, 1.462
+     - f8f8c09
+     - at most 1.3 times
+   * - one corner process of the same runs, each on a core of its own
+     - 5.9 s to 9.5 s (sweeps), 8.8 s to 11.9 s (V-t)
+     - f8f8c09
+     -
+   * - ``frivet model tests/cases/drv18.spice``, process wall time, three runs
+       of ``bench/model_time.py``
      - 59.5 s, 60.1 s, 55.5 s, the pass taking 9.6 to 12.1 s and the
        extraction 4.1 to 5.7 s
      - aa4bebe
@@ -963,9 +977,12 @@ allow as the pass, half of the six corner processes and the extraction.
      - 70dee8c
      - 45 min
 
-Since commit aa4bebe the sweeps run from point to point (section 3), and a
-sweep process takes about 10 s, of which the kit's models take most.
-``frivet model`` now meets its budget in two of three runs and misses the aim
+Since commit aa4bebe the sweeps run from point to point (section 3). The
+runs at aa4bebe and f8f8c09 were both made with another job on the other six
+cores. The netlist pass, one operating point after the load of the kit's
+models, took 9.6 to 12.1 s in the first and 5.5 to 6.2 s in the second, so
+the machine itself ran about twice as fast in the second.
+``frivet model`` met its budget in five of these six runs and misses the aim
 of 1.3 times the critical path, and the miss stands on the pending list. The
 V-t processes now outlast the sweeps, so two cores cannot pair the six corner
 processes evenly. Each of the seven processes loads the kit's models once, in
