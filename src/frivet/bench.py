@@ -116,6 +116,20 @@ def logical_lines(text):
     return joined
 
 
+def include_target(line, path):
+    """The file that an .include, .inc or .lib FILE SECTION card of the file at
+    path names, read as ngspice reads it, or None for any other line."""
+    card = INCLUDE_CARD.match(line)
+    if not card:
+        return None
+    kind, name, rest = card.groups()
+    rest = COMMENT_MARK.split(rest, maxsplit=1)[0].strip()
+    if kind.lower() == "lib" and not rest:
+        return None
+    target = Path(name.strip("\"'")).expanduser()
+    return target if target.is_absolute() else Path(path).parent / target
+
+
 def included_files(path, seen=None):
     """Every file that a SPICE file includes, down to the last level.
 
@@ -135,43 +149,12 @@ def included_files(path, seen=None):
         raise FrivetError(f"cannot read {path}: {error.strerror}") from None
 
     for number, line in logical_lines(text):
-        card = INCLUDE_CARD.match(line)
-        if not card:
+        target = include_target(line, path)
+        if target is None:
             continue
-        kind, name, rest = card.groups()
-        rest = COMMENT_MARK.split(rest, maxsplit=1)[0].strip()
-        if kind.lower() == "lib" and not rest:
-            continue
-        name = name.strip("\"'")
-        target = Path(name).expanduser()
-        target = target if target.is_absolute() else path.parent / target
         if not target.is_file():
             raise FrivetError(f"{path} line {number} includes {target}, which does not exist")
         included_files(target, seen)
-    return seen
-    seen.add((path.resolve(), section))
-    try:
-        lines = path.read_text(errors="replace").splitlines()
-    except OSError as error:
-        raise FrivetError(f"cannot read {path}: {error.strerror}") from None
-
-    inside = section is None
-    for number, line in enumerate(lines, start=1):
-        bounds = SECTION_CARD.match(line)
-        if section is not None and bounds:
-            if bounds.group(2).lower() == section.lower():
-                inside = bounds.group(1).lower() == "lib"
-            continue
-        card = INCLUDE_CARD.match(line)
-        if not inside or not card:
-            continue
-        kind, name, part = card.groups()
-        if kind.lower() == "lib" and part is None:
-            continue
-        target = Path(name) if Path(name).is_absolute() else path.parent / name
-        if not target.is_file():
-            raise FrivetError(f"{path} line {number} includes {target}, which does not exist")
-        included_files(target, part if kind.lower() == "lib" else None, seen)
     return seen
 
 
@@ -694,6 +677,12 @@ def run_corner(pinmap, netlist, corner, corners, fixtures, folder, gates=None):
 JOB_TITLES = {"sweeps": "I-V deck", "switching": "V-t deck"}
 
 
+def job_folder(run_folder, kind, corner):
+    """Folder and end mark of one corner process."""
+    folder = Path(run_folder) / corner.name
+    return (folder, DONE_MARK) if kind == "sweeps" else (folder / VT_FOLDER, VT_DONE_MARK)
+
+
 def workers():
     return max(1, len(os.sched_getaffinity(0)))
 
@@ -717,14 +706,13 @@ def run_corners(pinmap, netlist, corners, fixtures, run_folder, gates=None):
     with RunPool(min(workers(), 2 * len(corners))) as pool:
         futures = {}
         for kind, corner in corner_jobs(corners):
-            folder = run_folder / corner.name
+            folder, _ = job_folder(run_folder, kind, corner)
             if kind == "sweeps":
-                futures[pool.submit(run_sweeps, pinmap, netlist, corner, corners,
-                                    folder, gates)] = (kind, corner, folder)
+                future = pool.submit(run_sweeps, pinmap, netlist, corner, corners, folder, gates)
             else:
-                folder = folder / VT_FOLDER
-                futures[pool.submit(run_switching, pinmap, netlist, corner, fixtures,
-                                    folder, gates)] = (kind, corner, folder)
+                future = pool.submit(run_switching, pinmap, netlist, corner, fixtures, folder,
+                                     gates)
+            futures[future] = (kind, corner, folder)
         for future in as_completed(futures):
             kind, corner, folder = futures[future]
             seconds[(corner.name, kind)] = future.result()

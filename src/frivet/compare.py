@@ -202,7 +202,7 @@ def compare_dc(model_dir, corners, corner_name=None, netlist=None, loads_path=No
     report.write_dc(f"{cell} at {where.corner.name}", levels, result, where.out)
     worst = {name: f"{level.load} {level.state}" for name, level in worst_levels(levels).items()}
     records.record(where.out, "dc", cell, where.corner.name, records.printed(result),
-                       worst, [], ibs_path, used)
+                   worst, [], ibs_path, used)
     return levels
 
 

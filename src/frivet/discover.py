@@ -279,7 +279,7 @@ def vector_name(found, free, fixed, levels):
     return "vector " + " ".join(f"{port}={level[port]}" for port in found.inputs)
 
 
-def deck(found, free, fixed, corner):
+def deck(found, free, fixed, corner, gates):
     rail = corner.rail(found.supply_class)
     nets = {found.supply: "rail", found.ground: "0"}
     copies, vectors = [], []
@@ -299,7 +299,6 @@ def deck(found, free, fixed, corner):
                                  f"X{k} {ports} {found.netlist.subckt}"]))
 
     # Quoted, as a net named in a bus style (net[1], net<1>) is no plain vector
-    gates = stack_gates(found)
     probes = [f"v(x{k}.{net})" for k in range(len(copies)) for net in gates]
     template = Template((DECKS / "pins.spice").read_text())
     text = template.substitute(
@@ -313,7 +312,8 @@ def deck(found, free, fixed, corner):
 def confirm(found, holds, corner, folder):
     """Pad currents of every input combination at half the rail, one ngspice run."""
     free, fixed = plan(found, holds)
-    text, vectors = deck(found, free, fixed, corner)
+    nets = stack_gates(found)
+    text, vectors = deck(found, free, fixed, corner, nets)
     try:
         run_ngspice(folder, text, ["pins.txt"], done_mark=DONE_MARK, deck_name="pins.spice")
     except FrivetError as error:
@@ -334,7 +334,7 @@ def confirm(found, holds, corner, folder):
     gates = {}
     for levels in itertools.product((0, 1), repeat=len(free)):
         gates[levels] = {}
-        for net in stack_gates(found):
+        for net in nets:
             gates[levels][net] = float(data[0, column])
             column += 1
     table = Table(free=free, fixed=fixed, rail=corner.rail(found.supply_class),

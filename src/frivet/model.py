@@ -184,9 +184,7 @@ def stepping_starts(run_folder, corners, with_pass):
     if with_pass:
         logs["netlist_pass"] = (run_folder / "pins", discover.DONE_MARK)
     for kind, corner in bench.corner_jobs(corners):
-        folder = run_folder / corner.name
-        logs[f"{corner.name} {kind}"] = ((folder, bench.DONE_MARK) if kind == "sweeps" else
-                                         (folder / bench.VT_FOLDER, bench.VT_DONE_MARK))
+        logs[f"{corner.name} {kind}"] = bench.job_folder(run_folder, kind, corner)
     counts = {}
     for name, (folder, mark) in logs.items():
         counts[name] = bench.stepping_starts(folder / "run.log", mark)
@@ -265,8 +263,8 @@ def build(netlist, pinmap_path, out, corners, command, revision, loads_path=None
     check_buildable(pinmap)
 
     passed = time.monotonic() - started
-    graph = found.structure.netlist if pinmap_path is None else netlists.read(netlist)
-    gates = found.gates if pinmap_path is None else discover.kind_levels(graph, pinmap)
+    gates = (found.gates if pinmap_path is None else
+             discover.kind_levels(netlists.read(netlist), pinmap))
     raws, seconds = bench.run_corners(pinmap, netlist, corners, fixtures, out / "runs", gates)
     corners_done = time.monotonic() - started
     stepping = stepping_starts(out / "runs", corners, with_pass=pinmap_path is None)

@@ -5,17 +5,16 @@
 import hashlib
 import json
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 from frivet import ROOT, FrivetError
+from frivet.bench import include_target
 from frivet.loads import DEFAULT
 
-RECORD  = "figures.json"
-KINDS   = ("dc", "tran")
-INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
+RECORD = "figures.json"
+KINDS  = ("dc", "tran")
 
 
 # ---- Model folder --------------------------------------------------------------
@@ -109,11 +108,10 @@ def netlist_cards(path, depth=0):
     for line in lines:
         if not line.strip() or line.lstrip().startswith("*"):
             continue
-        match = INCLUDE.match(line)
-        if match and depth < 8:
-            included = Path(match.group(1))
-            cards += netlist_cards(included if included.is_absolute() else
-                                   path.parent / included, depth + 1)
+        included = (include_target(line, path)
+                    if line.lstrip().lower().startswith(".inc") else None)
+        if included is not None and depth < 8:
+            cards += netlist_cards(included, depth + 1)
         else:
             cards.append(line.rstrip())
     return cards

@@ -387,7 +387,7 @@ def record(setting, cell, result, crossings, untimed, fixtures, own, model_path,
     worst["solver_error_mv"] = " ".join(str(part) for part in own.key)
     edges = [{"load": item.load, "edge": item.edge, "swing": item.swing} for item in untimed]
     records.record(setting.out, "tran", cell, setting.corner.name,
-                       records.printed(result), worst, edges, model_path, used)
+                   records.printed(result), worst, edges, model_path, used)
 
 
 def write_crossings(crossings, path):
