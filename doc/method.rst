@@ -1602,7 +1602,9 @@ figure is taken over both pads, and ``dc_error_mv_differential`` is the worst
 level error of either pad into ``diff_100`` in the driven states, because
 pad-to-pad current left in the pull tables moves the low pad several times as
 much as the high one. The transient comparison of a pair is not built, and
-``frivet compare --tran`` refuses a pair.
+``frivet compare --tran`` refuses a pair. The pair18 model, played as a
+simulator plays it, fails the crossing-time bound into pulls to a rail and, at
+ss, into 100 ohm between the pads.
 
 The build also plays the parsed model as a simulator does, each leg driven by
 coefficients derived from its own tables and the Series element between the

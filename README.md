@@ -4,7 +4,8 @@ Frivet turns a flat transistor netlist of a sky130A output buffer into a
 checked IBIS model. It reads one `.subckt` of a 3-state buffer built of
 sky130_fd_pr transistors, junction diodes and resistors, and refuses any other
 device, a hierarchical netlist and a buffer without a 3-state output. A
-pseudo-differential pair is found by the netlist pass but not yet modelled.
+pseudo-differential pair is modelled as two legs with a Series model between
+its pads, and its crossing times are not yet compared.
 Frivet runs two ngspice processes per corner (tt, ss and ff for the typ, min
 and max columns), one for the I-V sweeps, admittance and charge check and one
 for the V-t runs, and extracts clamp-subtracted I-V tables, V-t tables into two
@@ -85,7 +86,9 @@ the pads, [Diff Pin] and [Series Pin Mapping] (Frivet method, section 10). Its
 settled levels are compared with `frivet compare`, over both pads and into
 100 ohm between them (`dc_error_mv_differential`). Its transient comparison
 is not built, so `frivet compare --tran` and `frivet check` refuse a pair, and
-`frivet correlate --kinds dc` writes the settled levels alone.
+`frivet correlate --kinds dc` writes the settled levels alone. The pair18
+model, played as a simulator plays it, fails the crossing-time bound into
+pulls to a rail and, at ss, into 100 ohm between the pads.
 
     .venv/bin/frivet model tests/cases/pair18.spice
     .venv/bin/frivet compare build/models/pair18 --corner tt --netlist tests/cases/pair18.spice
